@@ -1,0 +1,116 @@
+Design review of the plan
+=========================
+
+The plan was read by reviewers who had no part in writing it, working from the
+specification and the plan alone. They worked cases by hand; none simulated a
+circuit. Each finding below names the case that failed, how serious it is, what
+changed in the plan, and the run or test that covers it now. The last column says
+plainly where that run does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Noise, power and HD3 did not close together. The summing stage was left
+       out of the noise sum, and the unit was credited with a lower noise factor
+       and more Gm per mA than a degenerated PMOS pair at -45 dBc gives. The
+       sections came out at 46 to 52 nV/rtHz on 3.6 mA.
+     - serious
+     - Node b scaled by about 2, degenerated NMOS loads, shared pairs as a
+       fallback, and the sections sized only after kd_ota block runs calibrate
+       the synthesis.
+     - Bench ota at tt and ff_hot (Gm per mA, noise factor, output conductance,
+       HD3); rows input_noise, hd3 and power.
+   * - R2
+     - Node losses at 3 % of the loop Gm cost about 2 dB of gain, more with plain
+       loads, and the loss is a fixed conductance while Gm follows the code, so
+       the gain moved by nearly 1 dB across the trim range.
+     - serious
+     - Losses held near 1 % of the smallest loop Gm with sense resistors of at
+       least 200 kohm and degenerated long-channel loads, and the losses go into
+       the synthesis.
+     - Bench section (in-band gain of each section at codes 0 and 31); rows
+       insertion_gain and gain_ripple.
+   * - R3
+     - A bulk NMOS input follower has its body at ground, so body effect drops
+       its gain to 0.80 to 0.85 and the chain below -1.5 dB at a corner.
+     - serious
+     - Input followers in isolated p-wells with body on source, vcm at 1.05 V,
+       and the section gains set by unit ratios.
+     - Bench sf_in at every corner; row insertion_gain.
+   * - R4
+     - At 20 MHz a 25 ns delay is exactly -180 degrees of phase. A sweep that
+       starts in the band reads +178 degrees at some corners, which gives a
+       phase delay of -24.8 ns and a spike in the group delay.
+     - serious
+     - The ac sweep starts at 0.5 MHz in 0.5 MHz steps and is unwrapped from the
+       low end. Only band points are judged.
+     - pytest: analytic delays of 24.8 and 25.2 ns on that grid, a flipped sign
+       and a grid that starts in the band.
+   * - R5
+     - The delay sigma budget counted only the units, but kd_bias feeds every
+       unit, so its core offset moves every Gm together (0.23 ns alone).
+     - serious
+     - 0.17 ns budgeted for the units and 0.12 ns for the bias, with large core
+       and mirror devices.
+     - Rows mismatch_yield and mismatch_sigma. The bias-only mismatch run is not
+       built yet and stands in the pending list.
+   * - R6
+     - A stale trim table failed nothing, so after a resize every figure would
+       come from a code the search did not pick.
+     - serious
+     - The project's own row trim_table holds table_error_lsb at 0 at every
+       corner, with ties broken to the lower code.
+     - Row trim_table with a planted fault that moves one code; pytest on a
+       missing and a short table.
+   * - R7
+     - The model held only Gm, output conductance, noise and a cubic term, but
+       the follower and node poles carry 5 to 10 % of the delay.
+     - serious
+     - Block runs also give input and output capacitance and the followers'
+       gain, output conductance and load.
+     - Row model_agreement, with a fault that drops the capacitive terms. The
+       model is not built yet and stands in the pending list.
+   * - R8
+     - The CMFB margin moved with the code, and the output nodes, which carry no
+       MIM, saw a much higher crossover.
+     - serious
+     - CMFB amplifiers biased from the tail lines, and CM-only compensation in
+       kd_cmfb for the output nodes.
+     - Bench cmfb on all nine loops at codes 0 and 31; row cmfb_phase_margin.
+   * - R9
+     - Tail headroom at ss_cold was taken as 0.4 V, but pfet_01v8_lvt has a
+       threshold near 0.69 V there, which leaves 0.21 to 0.29 V.
+     - minor
+     - Input devices in their own n-wells on their sources, and a vcm_core
+       window of 0.30 to 0.54 V at ss_cold with a target of 0.45 V.
+     - Operating point at ss_cold (bench ota). The crossings are not run yet.
+   * - R10
+     - With the kit's edge term and tempco the spread is 0.77 to 1.33, so ff_hot
+       landed near code 3 of 31.
+     - minor
+     - Base weight 30 with typical near code 14.
+     - Row trim_range at every corner.
+   * - R11
+     - The crossings replaced fast and hot at low supply with fast and cold.
+     - minor
+     - Crossings are ss at 85 C, ff at 85 C and 1.62 V, and passives against
+       transistors both ways.
+     - make crossings, not built yet and in the pending list.
+   * - S1
+     - No run puts the extracted section into the cascade. If layout adds 10 %
+       to the capacitance of nodes a and b, section 1 falls from 69.7 to
+       63.4 MHz and its delay at 30 MHz grows by about 1 ns (4.2 % of 25 ns).
+       DRC, LVS and the section's own bench still pass, and the trim table is
+       searched on the schematic chain alone.
+     - serious
+     - The kd_allpass1 configuration will run the whole cascade with the
+       extracted section against the kohdelay limits at every corner, with trim
+       codes searched on that netlist.
+     - Not built yet (no layout exists); stands in the pending list.

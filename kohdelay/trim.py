@@ -1,0 +1,212 @@
+"""Trim code search over ngspice runs, and the committed trim table."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from kohdelay import acdelay, cli
+from kohdelay.wrdata import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "trim" / "codes.spice"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LOWEST, HIGHEST = 0, 31
+TARGET_NS = 25.0
+
+# signoff's own start-up settings, for runs outside signoff (which sets SPICE_USERINIT_DIR)
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+DECK = """* kohdelay trim search at {corner}, code {code}
+.include "{header}"
+.include "{netlist}"
+.param trim_code = {code}
+.include "{root}/benches/chain.spice"
+
+vsourcep srcp 0 dc 1.05 ac 0.5
+vsourcen srcn 0 dc 1.05 ac 0.5 180
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn)
+ac lin 80 0.5meg 40meg
+let vout = (v(outp)-v(outn))/(v(inp)-v(inn))
+wrdata {result} vout
+.endc
+.end
+"""
+
+PARAM_LINE = (".param trim_code = {{corner_id == 0 ? {} : corner_id == 1 ? {} : "
+              "corner_id == 2 ? {} : 1/0}}")
+PARAM_PATTERN = re.compile(
+    r"\.param trim_code = \{corner_id == 0 \? (\d+) : corner_id == 1 \? (\d+) : "
+    r"corner_id == 2 \? (\d+) : 1/0\}")
+
+
+class SimulationError(MeasureError):
+    pass
+
+
+# search
+
+def search(evaluate, low=LOWEST, high=HIGHEST, target=TARGET_NS):
+    """Code whose band-mean delay is closest to target, with delay falling as the code rises.
+
+    The binary search finds the first code at or below the target. Both codes beside that
+    crossing are compared, and a tie goes to the lower code. Returns the code and every
+    (code, delay) evaluated.
+    """
+    delays = {}
+
+    def delay(code):
+        if code not in delays:
+            delays[code] = float(evaluate(code))
+        return delays[code]
+
+    first, last = low, high + 1
+    while first < last:
+        middle = (first + last) // 2
+        if delay(middle) <= target:
+            last = middle
+        else:
+            first = middle + 1
+    candidates = [code for code in (first - 1, first) if low <= code <= high]
+    best = min(candidates, key=lambda code: (abs(delay(code) - target), code))
+
+    # a delay that does not fall with the code makes the binary search meaningless
+    ordered = [delays[code] for code in sorted(delays)]
+    if any(later >= earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise MeasureError("band-mean delay does not fall as the code rises: " +
+                           ", ".join(f"{code}:{delays[code]:.3f}" for code in sorted(delays)))
+    return best, dict(sorted(delays.items()))
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; the search runs as a signoff command bench")
+    return value
+
+
+# ngspice -b exits 0 after most deck errors, so its log is read as signoff reads its own
+FAILURE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                     r"interrupted due to error|timestep too small|no such command|"
+                     r"^undefined parameter|unable to open input file", re.IGNORECASE)
+
+
+def simulator(folder, corner, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+
+    def evaluate(code):
+        stem = f"trim_code{code:02d}"
+        result = f"{stem}.txt"
+        (folder / result).unlink(missing_ok=True)
+        (folder / f"{stem}.sp").write_text(DECK.format(
+            corner=corner, code=code, header=header, netlist=netlist, root=ROOT,
+            result=result))
+
+        run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
+                             capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        (folder / f"{stem}.log").write_text(log)
+        failed = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+        if run.returncode != 0 or failed:
+            reason = failed[0] if failed else f"exit status {run.returncode}"
+            raise SimulationError(f"code {code}: ngspice failed ({reason}), see {stem}.log")
+        delay = acdelay.band_mean_gd(folder / result)
+        print(f"code {code:2d}: band-mean group delay {delay:.4f} ns", file=sys.stderr)
+        return delay
+
+    return evaluate
+
+
+# table
+
+def write_table(codes, command, path=TABLE):
+    if sorted(codes) != sorted(CORNERS):
+        raise MeasureError(f"the table needs exactly the corners {', '.join(CORNERS)}")
+    for corner, code in codes.items():
+        if not LOWEST <= code <= HIGHEST:
+            raise MeasureError(f"{corner}: code {code} outside {LOWEST} to {HIGHEST}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(
+        f"* Generated by `{command}`; run it again to change a code.\n"
+        "* A corner_id other than 0, 1 or 2 makes trim_code infinite, so the deck fails.\n"
+        + PARAM_LINE.format(*(codes[corner] for corner in CORNERS)) + "\n")
+
+
+def read_table(path=TABLE):
+    """Codes by corner name from a table that write_table made."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no trim table")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3 or not lines[0].startswith("* Generated by"):
+        raise MeasureError(f"{path}: short trim table or not one that kohdelay.trim wrote")
+    params = [line for line in lines if line.lstrip().lower().startswith(".param")]
+    matches = [PARAM_PATTERN.fullmatch(line.strip()) for line in params]
+    if len(params) != 1 or not matches[0]:
+        raise MeasureError(f"{path}: garbled trim table, expected one line of the form "
+                           f"{PARAM_LINE.format('N', 'N', 'N')}")
+    codes = dict(zip(CORNERS, (int(code) for code in matches[0].groups())))
+    for corner, code in codes.items():
+        if not LOWEST <= code <= HIGHEST:
+            raise MeasureError(f"{path}: {corner} code {code} outside {LOWEST} to {HIGHEST}")
+    return codes
+
+
+# commands
+
+def run_search(args):
+    corner = environment("SIGNOFF_CORNER")
+    if corner not in CORNERS:
+        raise MeasureError(f"unknown corner {corner}")
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+
+    code, _ = search(simulator(folder, corner, header, netlist))
+    cli.emit([("code", code, 0)])
+    table = read_table(args.table)
+    cli.emit([("table_error_lsb", code - table[corner], 0)])
+
+
+def run_write(args):
+    codes = {}
+    for item in args.codes:
+        corner, _, value = item.partition("=")
+        if corner not in CORNERS or not value.isdigit() or corner in codes:
+            raise MeasureError(f"'{item}' is not CORNER=CODE with a corner of "
+                               f"{', '.join(CORNERS)}, each once")
+        codes[corner] = int(value)
+    command = "python3 -m kohdelay.trim write " + " ".join(args.codes)
+    write_table(codes, command, Path(args.table))
+
+
+def main(argv):
+    parser = cli.Parser(prog="python3 -m kohdelay.trim",
+                        description="Trim code search and the trim table.")
+    commands = parser.add_subparsers(dest="command", required=True,
+                                     parser_class=cli.Parser)
+    searching = commands.add_parser("search", help="search this corner's code (signoff bench)")
+    searching.add_argument("--table", default=str(TABLE))
+    searching.set_defaults(action=run_search)
+    writing = commands.add_parser("write", help="write the table, e.g. tt=14 ss_cold=27 ff_hot=4")
+    writing.add_argument("codes", nargs="+")
+    writing.add_argument("--table", default=str(TABLE))
+    writing.set_defaults(action=run_write)
+    args = parser.parse_args(argv)
+    args.action(args)
+
+
+if __name__ == "__main__":
+    raise SystemExit(cli.run(main))

@@ -1,0 +1,54 @@
+# kohdelay
+
+Kohdelay is a fully differential gm-C true-time-delay cell for SKY130. It holds 25 ns of flat group delay, with the phase delay equal to it, from 20 to 30 MHz, and sits in each baseband channel of a phased-array receiver.
+
+A long delay built from lowpass Padé cells needs many cells, because their flat band shrinks as the delay grows. Kohdelay uses bandpass delay synthesis instead (section III.B of "Robust and Efficient Design of On-Chip Compact Delay Units Based on Bridged T-Coil", H.-T. Lin and A. Weisshaar): three second-order allpass sections, each peaking above the band, whose centre frequencies and Q are fitted together so that the sum of their delays is flat inside it. Each section is a two-integrator gm-C loop made of identical transconductor units, and a 5-bit trim switches current slices in every unit to move all the integrators together.
+
+```
+ inp/inn -> kd_sf_in -> kd_allpass1 -> kd_allpass2 -> kd_allpass3 -> kd_sf_out -> outp/outn
+   (vcm)       |             |              |              |             |
+ trim[4:0] -> kd_bias ------ tail lines, CMFB and follower biases, vcm_core
+```
+
+## Blocks
+
+| Block | View | Contents |
+|---|---|---|
+| kd_ota | xschem | unit transconductor: degenerated PMOS pair in six current slices (weights 30, 1, 2, 4, 8, 16) with degenerated NMOS loads |
+| kd_cmfb | xschem | resistive common-mode sense and error amplifier on the tail lines |
+| kd_bias | xschem | constant-gm reference with start-up, trim switches, follower biases and vcm_core |
+| kd_sf_in, kd_sf_out | xschem | NMOS input and PMOS output source followers, body on source |
+| kd_allpass1..3 | SPICE | one allpass section each, from kd_ota units, kd_cmfb and MIM arrays |
+| kohdelay | SPICE | the chain |
+
+## Ports
+
+| Port | Use |
+|---|---|
+| vdd, vss | 1.62 to 1.98 V supply, -40 to 85 C |
+| inp, inn | input, common mode at vcm, driven through 50 ohm per side |
+| outp, outn | output into 1 pF per side and 20 kohm differential |
+| vcm | input common-mode reference, 1.05 V, no DC current |
+| trim0..trim4 | static binary trim code, CMOS levels |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+On a fresh machine with the tools below, this sets up and runs the chain at the typical corner (trim search, then the tone-burst and ac benches):
+
+    python3 -m pip install numpy scipy pytest && make netlists && signoff sim signoff/kohdelay.toml function --corner tt && signoff sim signoff/kohdelay.toml ac --corner tt
+
+This is the test command, which CI runs:
+
+    make check
+
+`make check` runs the pytest suite and then `signoff run` on each configuration in signoff/. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+
+Other targets: `make fit` (synthesis and sizing), `make trim` (trim search at every corner, writes trim/codes.spice), `make blocks` (block benches).
+
+## Documents
+
+doc/datasheet.md holds the figures with their sources, doc/design_review.rst the findings of the plan's review, and doc/notes.md the design failures met on the way.
