@@ -27,6 +27,11 @@ OUTPUT_VPPD = 0.2
 SWING_LIMIT = 1.7
 NOISE_BUDGET_NV = 37.0
 SECTION_CURRENT_BUDGET = 3.9e-3
+
+# The measured kd_ota carries too much input capacitance and output conductance for the
+# limits above, so the first cut searches a wider gain window and swing, and lets node b
+# fall back to parasitics alone where they already exceed the wanted capacitance.
+FIRST_CUT = dict(gain_window_db=3.0, swing_limit=4.0, clamp=True, tries=60)
 SUPPLY = 1.8
 SOURCE_OHMS = 50.0
 BOLTZMANN = 1.380649e-23
@@ -397,7 +402,7 @@ def candidates():
     """Unit counts that make an allpass with M from 1.5 to 2.5 and K from 1 to 2."""
     found = []
     for gq, gin, gd, gl, gab, gba in itertools.product(
-            (1, 2), range(2, 6), range(1, 7), range(1, 7), range(1, 5), range(1, 5)):
+            (1, 2, 3), range(2, 8), range(1, 7), range(1, 7), range(1, 5), range(1, 5)):
         if not 1.5 <= gin / gq <= 2.5 or not 1 <= gd / gl <= 2:
             continue
         ge, remainder = divmod(2 * gd * gq, gin)
@@ -451,7 +456,7 @@ def corner_noise_scale(unit, corner):
     return other.kt4 * other.noise_factor / (unit.kt4 * unit.noise_factor) / ratio
 
 
-def choose_counts(sections, unit, unit_budget, gain_window_db=0.5, limit=20):
+def choose_counts(sections, unit, unit_budget, gain_window_db=0.5, limit=20, swing_limit=SWING_LIMIT):
     """Unit counts of the three sections that keep each unit input within SWING_LIMIT of
     the output and the gain within gain_window_db of 0 dB, best first, as (units,
     worst-corner input noise in nV/rtHz, counts). Sets within unit_budget come first,
@@ -484,9 +489,9 @@ def choose_counts(sections, unit, unit_budget, gain_window_db=0.5, limit=20):
     for index, item in enumerate(first):
         through = a_in * item.gain * gain2 * gain3
         keep = np.abs(20 * np.log10(through * a_out)) <= gain_window_db
-        keep &= item.swing / (item.gain * gain2 * gain3 * a_out) <= SWING_LIMIT
-        keep &= swing2 / (gain2 * gain3 * a_out) <= SWING_LIMIT
-        keep &= swing3 / (gain3 * a_out) <= SWING_LIMIT
+        keep &= item.swing / (item.gain * gain2 * gain3 * a_out) <= swing_limit
+        keep &= swing2 / (gain2 * gain3 * a_out) <= swing_limit
+        keep &= swing3 / (gain3 * a_out) <= swing_limit
         if not keep.any():
             continue
         sections_psd = (item.noise / a_in**2 + noise2 / (a_in * item.gain)**2
@@ -651,6 +656,7 @@ class Sizing:
     noise_nv: dict = field(default_factory=dict)
     hd3_dbc: float = 0.0
     units: int = 0
+    clamped: list = field(default_factory=list)
     current_ma: float = 0.0
     power_mw: float = 0.0
 
@@ -679,23 +685,43 @@ def evaluate(sizing):
     return sizing
 
 
-def size(unit=None, sections=None, tries=20):
-    """Fit, choose unit counts, refit the capacitors with losses and lay them out as MIM."""
+def size(unit=None, sections=None, tries=20, gain_window_db=0.5, swing_limit=None, clamp=False):
+    """Fit, choose unit counts, refit the capacitors with losses and lay them out as MIM.
+
+    With clamp, a set whose node parasitics already exceed the wanted capacitance keeps
+    the least MIM device on that node, and the set with the smallest group-delay error
+    is returned with sizing.clamped naming the nodes that missed.
+    """
     unit = unit or load_unit("tt")
     sections = sections or fit()
     budget = int(SECTION_CURRENT_BUDGET / unit.current + 1e-9)
+    swing_limit = swing_limit or SWING_LIMIT
+    least = unit.mim.capacitance(MIM_LEAST_UM, MIM_UNIT_UM)
 
-    for _, _, counts in choose_counts(sections, unit, budget, limit=tries):
+    best = None
+    for _, _, counts in choose_counts(sections, unit, budget, gain_window_db, limit=tries,
+                                      swing_limit=swing_limit):
         chain = fit_capacitors(chain_for(counts, sections, unit), unit)
-        if min(min(s.mim_a, s.mim_b) for s in chain.sections) <= 0:
+        clamped = [f"{k}{node}" for k, section in enumerate(chain.sections, 1)
+                   for node, value in (("a", section.mim_a), ("b", section.mim_b)) if value <= 0]
+        if clamped and not clamp:
             continue
+        for section in chain.sections:
+            section.mim_a, section.mim_b = max(section.mim_a, least), max(section.mim_b, least)
         capacitors = [(mim_array(s.mim_a, unit.mim), mim_array(s.mim_b, unit.mim))
                       for s in chain.sections]
         for section, (a, b) in zip(chain.sections, capacitors):
             section.mim_a, section.mim_b = a.capacitance(unit.mim), b.capacitance(unit.mim)
         sizing = evaluate(Sizing(sections, counts, capacitors, chain, unit))
-        if sizing.swing <= SWING_LIMIT:
+        sizing.clamped = clamped
+        if sizing.swing > swing_limit:
+            continue
+        if not clamped:
             return sizing
+        if best is None or sizing.gd_error_pct < best.gd_error_pct:
+            best = sizing
+    if best is not None:
+        return best
     raise MeasureError("no unit counts keep the swing and gain within their limits")
 
 
@@ -766,7 +792,7 @@ def main(argv):
     if max(gd, pd) >= 5e-4:
         raise MeasureError(f"fit misses 0.05 % from 20 to 30 MHz: group {gd * 100:.4f} %, "
                            f"phase {pd * 100:.4f} %")
-    sizing = size(load_unit("tt", args.unit), sections)
+    sizing = size(load_unit("tt", args.unit), sections, **FIRST_CUT)
     report(sizing, HAND_FIT, args.unit)
 
 

@@ -7,7 +7,7 @@
 
 * tail line bias
 vsup vsup 0 {vdd}
-xdiode vbias vbias vsup vsup sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=6.58 ps=9.87 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xdiode vbias vbias vsup vsup sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
 ibias vbias 0 {4*iunit}
 cbias vbias 0 1u
 btl0 tl0 0 v = v(vbias)
@@ -71,10 +71,10 @@ foreach codev 0 14 31
     let loop = h/(1 - h)
     let mag = abs(loop)
     let phase = cph(loop)*180/pi
-    meas ac ugf when mag=1 fall=1
-    let ugf_mhz = ugf/1e6
-    meas ac phase_ugf find phase at=ugf
-    let pm_deg = 180 + phase_ugf
+    meas ac ugf_hz when mag=1 fall=1
+    meas ac phase_at_ugf_deg find phase at=ugf_hz
+    let ugf_mhz = ugf_hz/1e6
+    let pm_deg = 180 + phase_at_ugf_deg
     echo "node $node code $codev"
     echo "pm_deg = $&pm_deg"
     echo "ugf_mhz = $&ugf_mhz"

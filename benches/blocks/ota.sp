@@ -9,7 +9,7 @@
 * tail line bias
 vsup vsup 0 {vdd}
 vdut vdut 0 {vdd}
-xdiode vbias vbias vsup vsup sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=6.58 ps=9.87 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xdiode vbias vbias vsup vsup sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
 ibias vbias 0 {4*iunit}
 cbias vbias 0 1u
 btl0 tl0 0 v = v(vbias)
@@ -27,7 +27,7 @@ vholdn outn 0 dc {vcm} ac 0
 hp sensep 0 vholdp 1
 hn sensen 0 vholdn 1
 
-* ideal CM loop: vcmfb moves until the held outputs take no CM current, and holds still above DC
+* ideal CM loop, which sets vcmfb so that the held outputs take no CM current and holds it still above DC
 bcm cmloop 0 v = 0.8 + 1e7*(i(vholdp) + i(vholdn))
 rcm cmloop vcmfb 1meg
 ccm vcmfb 0 1

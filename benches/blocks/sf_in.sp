@@ -1,5 +1,4 @@
 * kd_sf_in into the first allpass section
-.option savecurrents=0
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -35,8 +34,11 @@ meas ac gain_db find gd at=25e6
 let gain_low = gd[0]
 let gain_3db = gain_low - 3
 meas ac bw_hz when gd=gain_3db fall=1
+let cin = -imag(i(vsp))/(2*pi*frequency*0.5)
+meas ac cin_f find cin at=25e6
+let cin_ff = 1e15*cin_f
 let gain = 10^(gain_db/20)
 let bw_mhz = bw_hz/1e6
-print gain_db gain bw_mhz
+print gain_db gain bw_mhz cin_ff
 .endc
 .end

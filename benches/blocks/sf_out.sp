@@ -23,20 +23,24 @@ let in_cm_v = v(vcm_core)
 let follower_ua = -1e6*i(vddf)
 print out_cm_v in_cm_v follower_ua
 
-* The large follower's Cgs feeds the input forward, so the response flattens out
-* near -5 dB instead of rolling off. We take the pole from the phase lag at 25 MHz,
-* which is what the delay chain sees, and print the -3 dB point beside it.
+* The wide follower's Cgs feeds the input forward, so above about 100 MHz the gain
+* levels off a few dB down instead of rolling off like one pole. We take the pole
+* from the phase lag at 25 MHz, which is what the delay chain sees, and print the
+* -3 dB point beside it.
 ac dec 100 1meg 10g
 let h = (v(outp) - v(outn))/(v(inp) - v(inn))
 let gd = db(h)
 let lag = -cph(h)
 meas ac gain_db find gd at=25e6
-meas ac lag_25 find lag at=25e6
+meas ac lag_rad find lag at=25e6
 let gain_3db = gd[0] - 3
 meas ac bw_hz when gd=gain_3db fall=1
+let cin = -imag(i(vap))/(2*pi*frequency*0.5)
+meas ac cin_f find cin at=25e6
+let cin_ff = 1e15*cin_f
 let gain = 10^(gain_db/20)
-let pole_mhz = 25/tan(lag_25)
+let pole_mhz = 25/tan(lag_rad)
 let bw_mhz = bw_hz/1e6
-print gain_db gain pole_mhz bw_mhz
+print gain_db gain pole_mhz bw_mhz cin_ff
 .endc
 .end
