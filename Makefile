@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kohdelay.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists fit trim check test signoff clean
+.PHONY: all netlists fit sections trim blocks check test signoff clean
 
 all: netlists
 
@@ -22,6 +22,28 @@ build/xschem/%.spice: xschem/%.sch
 
 fit:
 	$(PYTHON) -m kohdelay.synth
+
+sections:
+	$(PYTHON) -m kohdelay.sections
+
+# trim search at every corner, then the table that every deck includes
+trim: netlists
+	@codes=""; for corner in $(CORNERS); do \
+		code=$$(signoff sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner \
+			| sed -n 's/^trim [a-z_]*: code=\([0-9]*\),.*/\1/p'); \
+		[ -n "$$code" ] || { echo "trim search failed at $$corner"; exit 1; }; \
+		codes="$$codes $$corner=$$code"; \
+	done; $(PYTHON) -m kohdelay.trim write $$codes
+
+# block benches, each at every corner, logs in build/blocks
+BLOCK_BENCHES := ota cmfb_loop bias sf_in sf_out section
+blocks: netlists
+	@mkdir -p build/blocks
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench.$$corner \
+			> build/blocks/$$bench.$$corner.log 2>&1 || exit 1; \
+		head -n 1 build/blocks/$$bench.$$corner.log; \
+	done; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -12,14 +12,14 @@ save v(inp) v(inn) v(outp) v(outn)
 * set the drive for 200 mVppd at the output from the small-signal gain
 ac lin 1 20meg 20meg
 let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
-let amplitude = 0.05/gain[0]
+let amplitude = 0.05/gain
 echo "drive per side $&amplitude V"
 alter @vsourcep[sin] = [ 1.05 $&amplitude 20meg ]
 let negative = -amplitude
 alter @vsourcen[sin] = [ 1.05 $&negative 20meg ]
 
-* settle, then twelve whole periods
-tran 0.05n 900n 300n 0.05n
+* settle, then ten whole periods
+tran 0.1n 800n 300n 0.1n
 let vout = v(outp)-v(outn)
 linearize vout
 wrdata hd3.txt vout

@@ -33,7 +33,23 @@ A long delay built from lowpass Padé cells needs many cells, because their flat
 
 ## Results
 
-RESULTS_TABLE
+This is the first cut: every block is transistors and every row has its bench. Each figure below comes from the schematic netlist (xschem cells, SPICE sections) with the trim code of the committed table, run with `signoff sim signoff/kohdelay.toml BENCH --corner CORNER`. Rows not met stand in signoff/pending with their figures.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Tone-burst delay at 25 MHz | 23.75 to 26.25 ns | 25.14 ns | 26.16 ns | 23.85 ns | function |
+| Group delay, 20 to 30 MHz | 23.75 to 26.25 ns | 24.80 to 25.58 ns | 24.59 to 25.17 ns | 24.48 to 25.61 ns | ac |
+| Phase delay against group delay | within 5 % | -3.33 to -1.14 % | -2.54 to -0.88 % | -4.99 to -1.97 % | ac |
+| Insertion gain (not met) | 0 +-1.5 dB | 1.07 to 3.12 dB | 2.27 to 4.14 dB | -2.24 to 0.33 dB | ac |
+| Gain ripple (not met) | at most 1 dB | 2.05 dB | 1.87 dB | 2.57 dB | ac |
+| HD3 at 20 MHz, 200 mVppd (not met) | at most -35 dBc | -31.2 dBc | HD3_SS | HD3_FF | hd3 |
+| Input noise at 25 MHz (not met) | at most 40 nV/rtHz | 62.4 | 47.5 | 88.4 | noise |
+| Power (not met) | at most 10 mW | 10.36 mW | | | power |
+| CMFB phase margin, 9 loops, codes 0 and 31 | at least 55 deg | 105.3 to 116.3 | 106.1 to 117.0 | 104.4 to 115.6 | cmfb |
+| Reference after a 100 us supply ramp | at least 5 uA | 20.1 uA | 12.5 uA | 32.1 uA | startup |
+| Trim code | 1 to 30 | 19 | 27 | 11 | trim |
+
+The mismatch rows (100 samples at ss_cold) are run by `signoff run` only; MISMATCH_LINE The model row and the drawn section are not built yet.
 
 ## Running it
 
