@@ -49,8 +49,13 @@ def main(argv):
     parser = cli.Parser(prog="python3 -m kohdelay.hd3",
                         description="HD3 of a 20 MHz tone in a wrdata transient.")
     parser.add_argument("file")
+    parser.add_argument("--vppd", type=float, default=None,
+                        help="output swing the figure belongs to; off by more than 10 %% fails")
     args = parser.parse_args(argv)
     hd3_dbc, vppd = measure(args.file)
+    if args.vppd and abs(vppd / args.vppd - 1) > 0.1:
+        raise MeasureError(f"output swing {vppd:.4f} Vppd, not the {args.vppd:g} Vppd "
+                           "that HD3 is specified at")
     cli.emit([("hd3_dbc", hd3_dbc, 2), ("vout_vppd", vppd, 4)])
 
 

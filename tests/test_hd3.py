@@ -96,3 +96,16 @@ def test_command(tmp_path):
     failed = run_module("kohdelay.hd3", tmp_path / "none.txt")
     assert failed.returncode != 0 and failed.stdout == ""
     assert len(failed.stderr.strip().splitlines()) == 1
+
+
+def test_swing_away_from_the_specified_one_fails(tmp_path):
+    path = tmp_path / "small.txt"
+    time = np.arange(0, 400e-9, 0.1e-9)
+    small = 0.024 * np.sin(2 * np.pi * 20e6 * time)
+    path.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, small)))
+    run = run_module("kohdelay.hd3", str(path), "--vppd", "0.2")
+    assert run.returncode != 0 and "output swing" in run.stderr
+    right = tmp_path / "right.txt"
+    right.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, 0.1 * np.sin(2 * np.pi * 20e6 * time))))
+    run = run_module("kohdelay.hd3", str(right), "--vppd", "0.2")
+    assert run.returncode == 0, run.stderr

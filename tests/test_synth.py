@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,9 +10,12 @@ from kohdelay import synth
 from kohdelay.wrdata import MeasureError
 
 
+ESTIMATE = Path(__file__).parent / "cases" / "unit_estimate.toml"
+
+
 @pytest.fixture(scope="module")
 def sizing():
-    return synth.size()
+    return synth.size(synth.load_unit("tt", ESTIMATE))
 
 
 # fit
@@ -58,7 +62,7 @@ def test_ideal_section_is_the_allpass():
 
 
 def test_losses_and_parasitics_of_a_section():
-    unit = synth.load_unit()
+    unit = synth.load_unit("tt", ESTIMATE)
     counts = synth.Counts(gab=3, gba=1, gq=2, gin=5, gd=5, ge=4, gl=3)
     capacitance, loss = synth.Section(counts, 0.0, 0.0, 1e-13).parasitic(unit)
     assert capacitance["a"] == pytest.approx(3 * unit.cin + unit.cout + unit.cmfb_c)
@@ -121,7 +125,7 @@ def test_unit_file_corners(tmp_path):
         unit = synth.load_unit(corner)
         assert unit.gm > 0 and unit.noise_factor > 0
     path = tmp_path / "unit.toml"
-    path.write_text(synth.UNIT_FILE.read_text().replace("gm_us = 330\n", "", 1))
+    path.write_text(ESTIMATE.read_text().replace("gm_us = 330\n", "", 1))
     with pytest.raises(MeasureError, match="gm_us"):
         synth.load_unit("tt", path)
     path.write_text("[tt]\ngm_us = \n")

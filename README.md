@@ -42,14 +42,14 @@ This is the first cut: every block is transistors and every row has its bench. E
 | Phase delay against group delay | within 5 % | -3.33 to -1.14 % | -2.54 to -0.88 % | -4.99 to -1.97 % | ac |
 | Insertion gain (not met) | 0 +-1.5 dB | 1.07 to 3.12 dB | 2.27 to 4.14 dB | -2.24 to 0.33 dB | ac |
 | Gain ripple (not met) | at most 1 dB | 2.05 dB | 1.87 dB | 2.57 dB | ac |
-| HD3 at 20 MHz, 200 mVppd (not met) | at most -35 dBc | -31.2 dBc | HD3_SS | HD3_FF | hd3 |
+| HD3 at 20 MHz, 200 mVppd (not met) | at most -35 dBc | -31.2 dBc | no figure (output 48 mVppd, not 200) | -29.8 dBc | hd3 |
 | Input noise at 25 MHz (not met) | at most 40 nV/rtHz | 62.4 | 47.5 | 88.4 | noise |
 | Power (not met) | at most 10 mW | 10.36 mW | | | power |
 | CMFB phase margin, 9 loops, codes 0 and 31 | at least 55 deg | 105.3 to 116.3 | 106.1 to 117.0 | 104.4 to 115.6 | cmfb |
 | Reference after a 100 us supply ramp | at least 5 uA | 20.1 uA | 12.5 uA | 32.1 uA | startup |
 | Trim code | 1 to 30 | 19 | 27 | 11 | trim |
 
-The mismatch rows (100 samples at ss_cold) are run by `signoff run` only; MISMATCH_LINE The model row and the drawn section are not built yet.
+With mismatch, 100 fixed-seed samples at ss_cold with code 27 in every sample all kept the group delay within the window, and the sigma of the band-mean delay was 0.128 ns (bench mismatch, schematic; limits 95 % and 0.25 ns). The model row and the drawn section are not built yet.
 
 ## Running it
 

@@ -33,3 +33,9 @@ A Miller capacitor straight from vsense gave -30 to 60 degrees of margin, so the
 **The plan's swing and gain limits leave no sizing with this unit.** With the measured input capacitance and losses, node b of sections 1 and 3 already carries more capacitance than it wants, and no unit set holds the gain within 0.5 dB of 0 dB and every input within 1.7 times the output. The first cut (FIRST_CUT in kohdelay.synth) searches a 3 dB window and a swing of 4, and leaves node b at the least MIM device where the parasitics already exceed the wanted value. That is why gain, ripple and HD3 miss.
 
 **The synthesis model and the chain disagree on gain.** The model predicts 0.4 dB at 25 MHz for the chosen sizing, and the chain gives 2.1 dB there (bench ac, tt, code 19). The model also puts the noise at 73 nV/rtHz against 62 from bench noise at tt. The node losses and unit capacitances in the model need calibrating against a single section before the next sizing.
+
+## Chain
+
+**Large-signal collapse at ss_cold.** The hd3 drive is set from the small-signal gain at 20 MHz, but at ss_cold the chain delivers 48 mVppd where 200 mVppd was expected (bench hd3, ss_cold). The kd_ota tails have only 0.18 V of Vsd there (bench ota, ss_cold), so the first suspect is tail headroom at the input peaks. The hd3 post now rejects a swing more than 10 % away from 200 mVppd, so this corner gives no HD3 figure instead of a flattering one. Open.
+
+**Burst delay against group delay.** The tone-burst delay is 26.16 ns at ss_cold and 23.85 ns at ff_hot (bench function), while the group delay at 25 MHz stays within 24.5 to 25.6 ns (bench ac). Both are inside the row, but the 1 ns gap at ss_cold is not explained yet and may come from the same large-signal problem.
