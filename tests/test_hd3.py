@@ -99,13 +99,11 @@ def test_command(tmp_path):
 
 
 def test_swing_away_from_the_specified_one_fails(tmp_path):
-    path = tmp_path / "small.txt"
     time = np.arange(0, 400e-9, 0.1e-9)
-    small = 0.024 * np.sin(2 * np.pi * 20e6 * time)
-    path.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, small)))
-    run = run_module("kohdelay.hd3", str(path), "--vppd", "0.2")
+    tone = np.sin(2 * np.pi * 20e6 * time)
+    small = write_transient(tmp_path / "small.txt", time, 0.024 * tone)
+    run = run_module("kohdelay.hd3", str(small), "--vppd", "0.2")
     assert run.returncode != 0 and "output swing" in run.stderr
-    right = tmp_path / "right.txt"
-    right.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, 0.1 * np.sin(2 * np.pi * 20e6 * time))))
+    right = write_transient(tmp_path / "right.txt", time, 0.1 * tone)
     run = run_module("kohdelay.hd3", str(right), "--vppd", "0.2")
     assert run.returncode == 0, run.stderr
