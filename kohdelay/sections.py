@@ -50,11 +50,11 @@ def section_text(index, sizing):
         outputs = PINS[target] if sign > 0 else PINS[target][::-1]
         lines += ["", f"* {group}: {count} units, {PURPOSE[group]}"]
         for k in range(count):
-            lines.append(f"x{group}{k} {inputs} {' '.join(outputs)} vcmfb_{target} {TAILS} vdd vss kd_ota")
+            lines.append(f"x{group}{k} {inputs} {' '.join(outputs)} vcmfb_{target} vbl_{target} {TAILS} vdd vss kd_ota")
 
     lines += ["", "* common-mode loops, one per node"]
     for node in NODES:
-        lines.append(f"xcmfb_{node} {' '.join(PINS[node])} vcm_core vcmfb_{node} {TAILS} vdd vss kd_cmfb")
+        lines.append(f"xcmfb_{node} {' '.join(PINS[node])} vcm_core vcmfb_{node} vbl_{node} {TAILS} vdd vss kd_cmfb")
 
     lines += ["", f"* node a: {ca.describe()} per side"]
     lines += mim_lines("a", ca)

@@ -394,6 +394,7 @@ T {1.25 pF sets the loop crossover near 5 MHz} 1160 560 0 0 0.25 0.25 {}
 T {CC feeds the sensed CM back to vcmfb from a follower, so the output nodes see only} 800 720 0 0 0.3 0.3 {}
 T {the sense network and their DM path stays free of the compensation.} 800 760 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1400 600 0 0 {name=CWS
+spice_ignore="tcleval([info exists ::kd_lvs])"
 m=1
 value=4f
 footprint=1206
@@ -402,6 +403,7 @@ C {devices/lab_pin.sym} 1400 570 0 1 {name=l98 sig_type=std_logic lab=vsense}
 C {devices/lab_pin.sym} 1400 630 0 1 {name=l99 sig_type=std_logic lab=vss}
 T {estimated wire load} 1440 580 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1600 600 0 0 {name=CWB
+spice_ignore="tcleval([info exists ::kd_lvs])"
 m=1
 value=4f
 footprint=1206
@@ -410,6 +412,7 @@ C {devices/lab_pin.sym} 1600 570 0 1 {name=l100 sig_type=std_logic lab=sbuf}
 C {devices/lab_pin.sym} 1600 630 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {estimated wire load} 1640 580 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1800 600 0 0 {name=CWF
+spice_ignore="tcleval([info exists ::kd_lvs])"
 m=1
 value=4f
 footprint=1206
@@ -418,6 +421,7 @@ C {devices/lab_pin.sym} 1800 570 0 1 {name=l102 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 1800 630 0 1 {name=l103 sig_type=std_logic lab=vss}
 T {estimated wire load} 1840 580 0 0 0.25 0.25 {}
 C {devices/capa.sym} 2000 600 0 0 {name=CWT
+spice_ignore="tcleval([info exists ::kd_lvs])"
 m=1
 value=3f
 footprint=1206

@@ -10,6 +10,7 @@ C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=outp}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=vcmfb}
+C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=vbl}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=tl0}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=tl1}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=tl2}
@@ -545,8 +546,8 @@ T {Degeneration of 110 kohm a weight (2.5 kohm at code 14) holds HD3 near -48 dB
 T {Each slice is repeated by weight so that Gm follows 30 + code at a fixed current density.} -40 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MLP
 L=1
-W=40
-nf=8
+W=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -557,15 +558,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 670 0 1 {name=l128 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l129 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 20 730 0 1 {name=l130 sig_type=std_logic lab=degp}
-C {devices/lab_pin.sym} 20 700 0 1 {name=l131 sig_type=std_logic lab=vss}
-T {W=40 L=1 keeps Vdsat near 0.1 V at 76 uA} 60 660 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l200 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l201 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l202 sig_type=std_logic lab=degp}
+C {devices/lab_pin.sym} 20 700 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {W=30 L=1 carries three quarters of the side current on the fixed bias vbl} 60 660 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MLN
 L=1
-W=40
-nf=8
+W=30
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -576,11 +577,49 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 670 0 1 {name=l132 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 380 700 0 0 {name=l133 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 420 730 0 1 {name=l134 sig_type=std_logic lab=degn}
-C {devices/lab_pin.sym} 420 700 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 670 0 1 {name=l210 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l211 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 420 730 0 1 {name=l212 sig_type=std_logic lab=degn}
+C {devices/lab_pin.sym} 420 700 0 1 {name=l213 sig_type=std_logic lab=vss}
 T {twin of MLP} 460 660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MCP
+L=1
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l220 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l221 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l222 sig_type=std_logic lab=degp}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l223 sig_type=std_logic lab=vss}
+T {W=10 L=1 quarter steered by kd_cmfb, small gate keeps vcmfb fast} 60 760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MCN
+L=1
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l230 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l231 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l232 sig_type=std_logic lab=degn}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l233 sig_type=std_logic lab=vss}
+T {twin of MCP} 460 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 20 900 0 0 {name=RLP
 W=2
 L=10
@@ -601,8 +640,9 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=l139 sig_type=std_logic lab=degn}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 900 0 0 {name=l141 sig_type=std_logic lab=vss}
 T {twin of RLP} 480 860 0 0 0.25 0.25 {}
-T {The loads are not sliced. kd_cmfb moves vcmfb so their current follows the tails.} -40 1020 0 0 0.3 0.3 {}
+T {The loads are not sliced. vbl from the replica in kd_cmfb follows the tails, and vcmfb trims the rest.} -40 1020 0 0 0.3 0.3 {}
 C {devices/capa.sym} 900 700 0 0 {name=CWOP
+spice_ignore="tcleval([info exists ::kd_lvs])"
 m=1
 value=12f
 footprint=1206
@@ -611,6 +651,7 @@ C {devices/lab_pin.sym} 900 670 0 1 {name=l142 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 900 730 0 1 {name=l143 sig_type=std_logic lab=vss}
 T {estimated wire load} 940 680 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1100 700 0 0 {name=CWON
+spice_ignore="tcleval([info exists ::kd_lvs])"
 m=1
 value=12f
 footprint=1206
@@ -619,6 +660,7 @@ C {devices/lab_pin.sym} 1100 670 0 1 {name=l144 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1100 730 0 1 {name=l145 sig_type=std_logic lab=vss}
 T {estimated wire load} 1140 680 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1300 700 0 0 {name=CWIP
+spice_ignore="tcleval([info exists ::kd_lvs])"
 m=1
 value=8f
 footprint=1206
@@ -627,6 +669,7 @@ C {devices/lab_pin.sym} 1300 670 0 1 {name=l146 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1300 730 0 1 {name=l147 sig_type=std_logic lab=vss}
 T {estimated wire load} 1340 680 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1500 700 0 0 {name=CWIN
+spice_ignore="tcleval([info exists ::kd_lvs])"
 m=1
 value=8f
 footprint=1206
@@ -635,6 +678,7 @@ C {devices/lab_pin.sym} 1500 670 0 1 {name=l148 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1500 730 0 1 {name=l149 sig_type=std_logic lab=vss}
 T {estimated wire load} 1540 680 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1700 700 0 0 {name=CWF
+spice_ignore="tcleval([info exists ::kd_lvs])"
 m=1
 value=4f
 footprint=1206
