@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kohdelay.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists fit sections trim blocks check test signoff clean
+.PHONY: all netlists fit sections trim blocks noise-breakdown check test signoff clean
 
 all: netlists
 
@@ -45,6 +45,16 @@ blocks: netlists
 		head -n 1 build/blocks/$$bench.$$corner.log; \
 	done; done
 
+# noise of every block and section node, referred to the input, at tt and ff_hot
+noise-breakdown: netlists
+	@mkdir -p build/noise
+	@for corner in tt ff_hot; do \
+		signoff sim $(CONFIG) noise_breakdown --corner $$corner --out build/noise/$$corner \
+			> build/noise/$$corner.log 2>&1 || { cat build/noise/$$corner.log; exit 1; }; \
+		echo "$$corner:"; grep -E '^ +[a-z0-9_]+ +[0-9.]+ nV/rtHz' build/noise/$$corner.log \
+			|| { echo "no breakdown at $$corner"; exit 1; }; \
+	done
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -58,3 +68,30 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# layout
+
+.PHONY: layout
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# LVS netlists: the leaf cells without their estimated wire loads (kd_lvs set), then the
+# section with its own (the cw lines) dropped, after the two leaf cells that it uses
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; set ::kd_lvs 1' \
+		-o build/lvs -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+build/lvs/kd_allpass1.spice: spice/kd_allpass1.spice build/lvs/kd_ota.spice build/lvs/kd_cmfb.spice
+	{ echo '* kd_allpass1 for LVS: no estimated wire loads'; \
+	  cat build/lvs/kd_ota.spice build/lvs/kd_cmfb.spice; \
+	  sed '/^[cC][wW]/d' spice/kd_allpass1.spice; } > $@
+	@! grep -q '^[cC]' $@ || { echo "a capacitor is left in $@"; rm -f $@; exit 1; }
+
+layout: build/lvs/kd_allpass1.spice
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kd_allpass1.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -n 20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/kd_allpass1.gds || { echo "no build/layout/kd_allpass1.gds"; exit 1; }
+	@ls build/layout

@@ -1,45 +1,50 @@
-* kd_bias start-up from a supply ramp, with the chain's loads
+* kd_bias start-up from a supply ramp, loaded by the whole chain
 
-* supply ramp, 0 to vdd in 100 us
+.include trim/codes.spice
+.include spice/kd_allpass1.spice
+.include spice/kd_allpass2.spice
+.include spice/kd_allpass3.spice
+.include spice/kohdelay.spice
+
+xdut inp inn outp outn vcm trim0 trim1 trim2 trim3 trim4 vdd 0 kohdelay
+
+* supply and reference ramp, 0 to full in 100 us
 vsupply supply 0 pwl(0 0 100u {vdd})
 rsupply supply vdd 1
-vcm vcm 0 pwl(0 0 100u 1.05)
+vreference vcm 0 pwl(0 0 100u 1.05)
+rsourcep vcm inp 50
+rsourcen vcm inn 50
 
-* every trim line on, so tl0 carries the whole tail load
-xbias vdd vdd vdd vdd vdd vcm tl0 tl1 tl2 tl3 tl4 tl5 vcm_core vbn vbp vdd 0 kd_bias
+* trim pins follow the ramp at CMOS levels
+.param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
+.param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
+.param trim_bit3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
+.param trim_bit4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
+btrim0 trim0 0 v = {trim_bit0}*v(vdd)
+btrim1 trim1 0 v = {trim_bit1}*v(vdd)
+btrim2 trim2 0 v = {trim_bit2}*v(vdd)
+btrim3 trim3 0 v = {trim_bit3}*v(vdd)
+btrim4 trim4 0 v = {trim_bit4}*v(vdd)
 
-* tail gates of 35 kd_ota units and 9 kd_cmfb amplifiers, two sides each
-xload0 vdd tl0 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=5280 nf=2640 ad=765.6 as=766.18 pd=6120.16 ps=6122.45 nrd=5.49242e-05 nrs=5.49242e-05 sa=0 sb=0 sd=0 mult=1 m=1
-xload1 vdd tl1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=176 nf=88 ad=25.52 as=26.1 pd=204.16 ps=206.45 nrd=0.00164773 nrs=0.00164773 sa=0 sb=0 sd=0 mult=1 m=1
-xload2 vdd tl2 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=352 nf=176 ad=51.04 as=51.62 pd=408.16 ps=410.45 nrd=0.000823864 nrs=0.000823864 sa=0 sb=0 sd=0 mult=1 m=1
-xload3 vdd tl3 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=704 nf=352 ad=102.08 as=102.66 pd=816.16 ps=818.45 nrd=0.000411932 nrs=0.000411932 sa=0 sb=0 sd=0 mult=1 m=1
-xload4 vdd tl4 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1408 nf=704 ad=204.16 as=204.74 pd=1632.16 ps=1634.45 nrd=0.000205966 nrs=0.000205966 sa=0 sb=0 sd=0 mult=1 m=1
-xload5 vdd tl5 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2816 nf=1408 ad=408.32 as=408.9 pd=3264.16 ps=3266.45 nrd=0.000102983 nrs=0.000102983 sa=0 sb=0 sd=0 mult=1 m=1
-
-* vcm_core into nine CMFB reference inputs, each a series resistor and a gate (lumped)
-rcore vcm_core core_gate 11k
-ccore core_gate 0 0.9p
-
-* followers as the vbn and vbp loads
-rinp vcm inp 50
-rinn vcm inn 50
-xsfin inp inn sfin_p sfin_n vbn vdd 0 kd_sf_in
-xsfout vcm_core vcm_core sfout_p sfout_n vbp vdd 0 kd_sf_out
-rout sfout_p sfout_n 20k
-coutp sfout_p 0 1p
-coutn sfout_n 0 1p
+* next stage
+cloadp outp 0 1p
+cloadn outn 0 1p
+rload outp outn 20k
 
 * reference current: 16 tail units (20 uA at tt, the core's own current, by the
 * ratio of the tail diode) with the drain held at the tl0 level, into an ammeter
-xsense sense tl0 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.16 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 mult=1 m=1
+xsense sense xdut.tl0 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.16 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 mult=1 m=1
 vsense sense sense_level 0
-esense sense_level 0 tl0 0 1
+esense sense_level 0 xdut.tl0 0 1
 
 .control
+set num_threads=1
+save i(vsense) v(xdut.vcm_core) v(xdut.tl0)
 tran 0.1u 150u uic
 meas tran iref_a find i(vsense) at=150u
-meas tran vcm_core_v find v(vcm_core) at=150u
-meas tran tl0_v find v(tl0) at=150u
+meas tran vcm_core_v find v(xdut.vcm_core) at=150u
+meas tran tl0_v find v(xdut.tl0) at=150u
 let iref_ua = 1e6*iref_a
 print iref_ua vcm_core_v tl0_v
 .endc
