@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kohdelay.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists fit sections trim blocks noise-breakdown check test signoff clean
+.PHONY: all netlists fit sections trim blocks noise-breakdown crossings check test signoff clean
 
 all: netlists
 
@@ -54,6 +54,16 @@ noise-breakdown: netlists
 		echo "$$corner:"; grep -E '^ +[a-z0-9_]+ +[0-9.]+ nV/rtHz' build/noise/$$corner.log \
 			|| { echo "no breakdown at $$corner"; exit 1; }; \
 	done
+
+# each block's shortest bench where the ranges cross, outside CI, logs in build/crossings
+CROSSINGS := ss_hot ff_hot_low ss_passives_low ff_passives_high
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in $(BLOCK_BENCHES) trim; do for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+			> build/crossings/$$bench.$$corner.log 2>&1; \
+		echo "$$bench $$corner (exit $$?): $$(head -n 1 build/crossings/$$bench.$$corner.log)"; \
+	done; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -168,7 +168,7 @@ def read_table(path=TABLE):
 
 def run_search(args):
     corner = environment("SIGNOFF_CORNER")
-    if corner not in CORNERS:
+    if corner not in CORNERS and not args.code_only:
         raise MeasureError(f"unknown corner {corner}")
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     header = Path(environment("SIGNOFF_HEADER")).resolve()
@@ -176,6 +176,8 @@ def run_search(args):
 
     code, _ = search(simulator(folder, corner, header, netlist))
     cli.emit([("code", code, 0)])
+    if args.code_only:
+        return
     table = read_table(args.table)
     cli.emit([("table_error_lsb", code - table[corner], 0)])
 
@@ -199,6 +201,8 @@ def main(argv):
                                      parser_class=cli.Parser)
     searching = commands.add_parser("search", help="search this corner's code (signoff bench)")
     searching.add_argument("--table", default=str(TABLE))
+    searching.add_argument("--code-only", action="store_true",
+                           help="a corner outside the table, such as a crossing: print the code alone")
     searching.set_defaults(action=run_search)
     writing = commands.add_parser("write", help="write the table, e.g. tt=14 ss_cold=27 ff_hot=4")
     writing.add_argument("codes", nargs="+")
