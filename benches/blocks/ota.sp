@@ -19,6 +19,13 @@ btl3 tl3 0 v = {floor(code/4) - 2*floor(code/8)} > 0.5 ? v(vbias) : {vdd}
 btl4 tl4 0 v = {floor(code/8) - 2*floor(code/16)} > 0.5 ? v(vbias) : {vdd}
 btl5 tl5 0 v = {floor(code/16) - 2*floor(code/32)} > 0.5 ? v(vbias) : {vdd}
 
+* load bias replica
+* A second unit, with its inputs at vcm and its outputs, vcmfb and vbl on one node, stands
+* in for the replica in kd_cmfb. Each of its loads then sinks its own side's tail current.
+vrep vrep 0 {vdd}
+vcmrep vcmrep 0 {vcm}
+xrep vcmrep vcmrep vbl vbl vbl vbl tl0 tl1 tl2 tl3 tl4 tl5 vrep 0 kd_ota
+
 * inputs and held outputs
 vinp inp 0 dc {vcm} ac 0.5 sin({vcm} {vid/4} {fhd})
 vinn inn 0 dc {vcm} ac -0.5 sin({vcm} {-vid/4} {fhd})
@@ -33,9 +40,10 @@ rcm cmloop vcmfb 1meg
 ccm vcmfb 0 1
 .csparam fhd = {fhd}
 .csparam vcm = {vcm}
+.csparam vpeak = {vid/4}
 .csparam vsupply = {vdd}
 
-xdut inp inn outp outn vcmfb tl0 tl1 tl2 tl3 tl4 tl5 vdut 0 kd_ota
+xdut inp inn outp outn vcmfb vbl tl0 tl1 tl2 tl3 tl4 tl5 vdut 0 kd_ota
 
 .control
 set num_threads=1
@@ -45,13 +53,15 @@ set kt4 = "$&kt4"
 * Gm and current at a code
 op
 let vcmfb_v = v(vcmfb)
+let vbl_v = v(vbl)
 let current_ua = -i(vdut)*1e6
 echo "vcmfb_v = $&vcmfb_v"
+echo "vbl_v = $&vbl_v"
 echo "current_ua = $&current_ua"
 set current = "$&current_ua"
 ac lin 1 1meg 1meg
 let gm_us = real(i(vholdp))*1e6
-let gm_per_ma = gm_us/($current/1000)
+let gm_per_ma = gm_us/$current
 echo "gm_us = $&gm_us"
 echo "gm_per_ma = $&gm_per_ma"
 set gm14 = "$&gm_us"
@@ -109,30 +119,90 @@ ac lin 1 1meg 1meg
 let gm_ratio_code31 = real(i(vholdp))*1e6/$gm14
 echo "gm_ratio_code31 = $&gm_ratio_code31"
 
-* headroom at code 31 with 100 mV peaks: tails with the inputs high, loads with the outputs low
-let vhigh = vcm + 0.1
-let vlow = vcm - 0.1
+* headroom at the peaks of the 340 mVppd drive
+* Each input and output is held 85 mV off vcm, in the phase that is worst for the devices
+* read: a tail whose gate input is high, an input whose gate is low and drain high, a load
+* whose output is low. Tails are read at code 31, where all twelve conduct at the same
+* density as at code 14; inputs and loads at code 14.
+let vhigh = vcm + vpeak
+let vlow = vcm - vpeak
+set vhigh = "$&vhigh"
 set vlow = "$&vlow"
-alter vinp dc = $&vhigh
-alter vinn dc = $&vhigh
-op
-let tail_vsd_v = vsupply - v(xdut.tailn0)
-echo "tail_vsd_v = $&tail_vsd_v"
-let current_cm100_ratio = -i(vdut)*1e6/$current*44/61
-echo "current_cm100_ratio = $&current_cm100_ratio"
-alter vinp dc = $&vcm
-alter vinn dc = $&vcm
-alter vholdp dc = $vlow
+alter vinp dc = $vhigh
+alter vinn dc = $vlow
+alter vholdp dc = $vhigh
 alter vholdn dc = $vlow
-alter vinp ac = 0
-alter vinn ac = 0
-alter vholdp ac = 0.5
-alter vholdn ac = -0.5
-ac lin 1 1meg 1meg
-let gout_low_pct = -real(i(vholdp))/0.5*1e6/$gm14*44/61*100
-echo "gout_low_pct = $&gout_low_pct"
 op
-let load_vds_v = $vlow - v(xdut.degp)
-echo "load_vds_v = $&load_vds_v"
+let m = vsupply - v(xdut.tailp0) - abs(@m.xdut.xmtp0.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_p0 = "$&m"
+let m = vsupply - v(xdut.tailp1) - abs(@m.xdut.xmtp1.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_p1 = "$&m"
+let m = vsupply - v(xdut.tailp2) - abs(@m.xdut.xmtp2.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_p2 = "$&m"
+let m = vsupply - v(xdut.tailp3) - abs(@m.xdut.xmtp3.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_p3 = "$&m"
+let m = vsupply - v(xdut.tailp4) - abs(@m.xdut.xmtp4.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_p4 = "$&m"
+let m = vsupply - v(xdut.tailp5) - abs(@m.xdut.xmtp5.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_p5 = "$&m"
+alter vinp dc = $vlow
+alter vinn dc = $vhigh
+alter vholdp dc = $vlow
+alter vholdn dc = $vhigh
+op
+let m = vsupply - v(xdut.tailn0) - abs(@m.xdut.xmtn0.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_n0 = "$&m"
+let m = vsupply - v(xdut.tailn1) - abs(@m.xdut.xmtn1.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_n1 = "$&m"
+let m = vsupply - v(xdut.tailn2) - abs(@m.xdut.xmtn2.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_n2 = "$&m"
+let m = vsupply - v(xdut.tailn3) - abs(@m.xdut.xmtn3.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_n3 = "$&m"
+let m = vsupply - v(xdut.tailn4) - abs(@m.xdut.xmtn4.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_n4 = "$&m"
+let m = vsupply - v(xdut.tailn5) - abs(@m.xdut.xmtn5.msky130_fd_pr__pfet_01v8[vdsat])
+set tail_n5 = "$&m"
+alterparam code = 14
+reset
+alter vinp dc = $vhigh
+alter vinn dc = $vlow
+alter vholdp dc = $vhigh
+alter vholdn dc = $vlow
+op
+let m = v(xdut.tailn0) - v(outp) - abs(@m.xdut.xminn0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+set input_n = "$&m"
+let m = v(outn) - v(xdut.degn) - abs(@m.xdut.xmln.msky130_fd_pr__nfet_01v8[vdsat])
+set load_n = "$&m"
+let m = v(outn) - v(xdut.degn) - abs(@m.xdut.xmcn.msky130_fd_pr__nfet_01v8[vdsat])
+set control_n = "$&m"
+alter vinp dc = $vlow
+alter vinn dc = $vhigh
+alter vholdp dc = $vlow
+alter vholdn dc = $vhigh
+op
+let m = v(xdut.tailp0) - v(outn) - abs(@m.xdut.xminp0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+set input_p = "$&m"
+let m = v(outp) - v(xdut.degp) - abs(@m.xdut.xmlp.msky130_fd_pr__nfet_01v8[vdsat])
+set load_p = "$&m"
+let m = v(outp) - v(xdut.degp) - abs(@m.xdut.xmcp.msky130_fd_pr__nfet_01v8[vdsat])
+set control_p = "$&m"
+echo "tail_margin_p0_v = $tail_p0"
+echo "tail_margin_n0_v = $tail_n0"
+echo "tail_margin_p1_v = $tail_p1"
+echo "tail_margin_n1_v = $tail_n1"
+echo "tail_margin_p2_v = $tail_p2"
+echo "tail_margin_n2_v = $tail_n2"
+echo "tail_margin_p3_v = $tail_p3"
+echo "tail_margin_n3_v = $tail_n3"
+echo "tail_margin_p4_v = $tail_p4"
+echo "tail_margin_n4_v = $tail_n4"
+echo "tail_margin_p5_v = $tail_p5"
+echo "tail_margin_n5_v = $tail_n5"
+echo "input_margin_p_v = $input_p"
+echo "input_margin_n_v = $input_n"
+echo "load_margin_p_v = $load_p"
+echo "load_margin_n_v = $load_n"
+echo "control_margin_p_v = $control_p"
+echo "control_margin_n_v = $control_n"
 .endc
 .end
