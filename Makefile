@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kohdelay.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists fit sections trim blocks noise-breakdown crossings check test signoff clean
+.PHONY: all netlists fit sections trim blocks noise-breakdown bias-mismatch crossings check test signoff clean
 
 all: netlists
 
@@ -36,7 +36,7 @@ trim: netlists
 	done; $(PYTHON) -m kohdelay.trim write $$codes
 
 # block benches, each at every corner, logs in build/blocks
-BLOCK_BENCHES := ota cmfb_loop bias sf_in sf_out section
+BLOCK_BENCHES := ota cmfb_loop bias sf_in sf_out section section_alone
 blocks: netlists
 	@mkdir -p build/blocks
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
@@ -55,11 +55,19 @@ noise-breakdown: netlists
 			|| { echo "no breakdown at $$corner"; exit 1; }; \
 	done
 
+# 100 ss_cold samples with mismatch in kd_bias alone, outside CI
+bias-mismatch: netlists
+	@rm -rf build/bias_mismatch
+	signoff sim benches/bias_mismatch.toml mismatch --corner ss_cold --samples 100 \
+		--out build/bias_mismatch > build/bias_mismatch.log 2>&1 \
+		|| { cat build/bias_mismatch.log; exit 1; }
+	@grep -E '^(mismatch|row)' build/bias_mismatch.log
+
 # each block's shortest bench where the ranges cross, outside CI, logs in build/crossings
 CROSSINGS := ss_hot ff_hot_low ss_passives_low ff_passives_high
 crossings: netlists
 	@mkdir -p build/crossings
-	@for bench in $(BLOCK_BENCHES) trim; do for corner in $(CROSSINGS); do \
+	@for bench in ota cmfb_loop bias sf_in sf_out section trim; do for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
 			> build/crossings/$$bench.$$corner.log 2>&1; \
 		echo "$$bench $$corner (exit $$?): $$(head -n 1 build/crossings/$$bench.$$corner.log)"; \
@@ -81,7 +89,7 @@ clean:
 
 # layout
 
-.PHONY: layout
+.PHONY: layout layout-plot
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -104,4 +112,9 @@ layout: build/lvs/kd_allpass1.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kd_allpass1.tcl > build/layout/magic.log 2>&1 \
 		|| { tail -n 20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/kd_allpass1.gds || { echo "no build/layout/kd_allpass1.gds"; exit 1; }
-	@ls build/layout
+
+layout-plot: layout
+	$(PYTHON) layout/kd_plot.py build/layout/kd_allpass1.gds doc/kd_allpass1_layout.png --width 1200
+
+# the drawn section is judged from what make layout writes
+signoff: layout

@@ -4,6 +4,7 @@ The fit is the bandpass delay synthesis of "Robust and Efficient Design of On-Ch
 Delay Units Based on Bridged T-Coil" (H.-T. Lin, A. Weisshaar), section III.B.
 """
 
+import functools
 import itertools
 import math
 import os
@@ -16,7 +17,7 @@ import numpy as np
 from scipy import optimize
 
 from kohdelay import cli
-from kohdelay.wrdata import MeasureError
+from kohdelay.wrdata import MeasureError, read_table, resolve
 
 TARGET = 25e-9
 FIT_HZ = np.arange(20e6, 40e6 + 1, 0.25e6)
@@ -24,26 +25,109 @@ BAND_HZ = np.arange(20e6, 30e6 + 1, 0.5e6)
 NOISE_HZ = 25e6
 HD3_HZ = 20e6
 OUTPUT_VPPD = 0.2
-SWING_LIMIT = 1.7
-NOISE_BUDGET_NV = 37.0
-SECTION_CURRENT_BUDGET = 3.9e-3
-
-# The measured kd_ota carries too much input capacitance and output conductance for the
-# limits above, so the first cut searches a wider gain window and swing, and lets node b
-# fall back to parasitics alone where they already exceed the wanted capacitance.
-FIRST_CUT = dict(gain_window_db=3.0, swing_limit=4.0, clamp=True, tries=60)
 SUPPLY = 1.8
 SOURCE_OHMS = 50.0
 BOLTZMANN = 1.380649e-23
+
+# sizing limits
+SWING_LIMIT = 1.7
+MIM_SHARE = 2 / 3
+GAIN_WINDOW_DB = 1.0
+RIPPLE_DB = 0.6
+# The calibrated model reads the chain's ripple about 0.5 dB low (bench ac at tt on two
+# sizings: 0.70 against 0.17 dB and 1.13 against 0.62 dB), because section 3 rises more
+# towards 30 MHz than its model does. Ranking and misses add this to the model's ripple.
+RIPPLE_BIAS_DB = 0.5
+# delay error at each corner after trim (shape 1.5 % and trim step 1.5 %), and phase
+# delay against group delay with 1 % left to the specification's 5 %
+DELAY_PCT = 3.0
+PD_PCT = 4.0
+HD3_TT_DBC = -40.0
+HD3_CORNER_DBC = -37.0
+NOISE_TARGET_NV = 36.0
+SECTION_CURRENT_BUDGET = 3.9e-3
+# CMFB blocks, followers and bias at tt, for the power estimate
+OTHER_CURRENT = 1.1e-3
+
+# trim codes, and the code of the unit file's figures
+CODE = 14
+CODES = range(32)
+
+# The sections are sized for tt at this code. With the constant-gm reference ss_cold runs
+# 13 % short of gm, and above code 20 its unit loads leave saturation, so the delay stops
+# falling there; sizing tt at code 8 keeps ss_cold near code 13 and ff_hot near code 3.
+SIZING_CODE = 8
 
 # earlier hand fit, used as the start
 HAND_FIT = ((69.7e6, 1.22), (47.2e6, 0.52), (56.1e6, 0.685))
 
 CORNERS = {"tt": (27.0, "nom"), "ss_cold": (-40.0, "high"), "ff_hot": (85.0, "low")}
 UNIT_FILE = Path(__file__).with_name("unit.toml")
+ROOT = Path(__file__).resolve().parent.parent
 
 MIM_UNIT_UM = 10.0
 MIM_LEAST_UM = 2.0
+
+# estimated wire loads a side, on every section node and on every net between blocks
+WIRE_NODE = 10e-15
+WIRE_CHAIN = 15e-15
+
+# Bench sf_in loads kd_sf_in with 400 fF a side, and the cell holds 165 fF of its own on
+# each output. Without calibration the follower's output resistance comes from the pole
+# that bench measures.
+SF_IN_BENCH_LOAD = 400e-15
+SF_IN_OWN = 165e-15
+
+# What the transistors add in the chain beyond the block figures, fitted to bench
+# section_alone (each section alone, through its input follower, into its next stage) on
+# the first-cut sections and the present ones, at code 14 and at tt also code 8. Per
+# corner: capacitance a side on every section node beyond the unit file's CMFB figure, the
+# shift of each unit's differential output conductance from its bench ota figure, the
+# ratio of the unit's gm under kd_bias to its gm on the bench's fixed tail current, the
+# input follower as a resistance driving its own capacitance and the section's inputs, and
+# the conductance that the output follower adds to section 3's output in the half-circuit
+# at 25 MHz. A source follower into a capacitive load has a negative input conductance
+# that grows as f^2, so section 3's gain rises across the band. The constant-gm reference
+# gives the units 13 % less gm than the bench at ss_cold and 21 % more at ff_hot.
+IN_SITU = {
+    "tt": (20.9e-15, -0.47e-6, 1.001, 420.0, 288e-15, -10.7e-6),
+    "ss_cold": (6.2e-15, -0.92e-6, 0.873, 325.0, 313e-15, -10.7e-6),
+    "ff_hot": (22.6e-15, 0.0, 1.213, 499.0, 262e-15, -10.6e-6),
+}
+
+# Bench ota at other codes (its deck with `.param code` changed), per corner: gm_us,
+# current_ua, cin_ff, cout_ff, per-side gout_pct and noise_factor. The unit file holds
+# code 14, and the model scales it by these ratios. At ss_cold the loads leave saturation
+# towards code 31, so cout and gout rise steeply there.
+CODE_TABLE = {
+    "tt": {
+        0: (85.742, 74.214, 119.14, 57.018, -3.4378, 2.6741),
+        4: (97.53, 84.107, 123.41, 57.078, -2.475, 2.5034),
+        8: (109.32, 94.0, 127.68, 57.245, -1.7115, 2.3647),
+        14: (127.0, 108.84, 134.09, 57.878, -0.8124, 2.1995),
+        20: (144.68, 123.68, 140.49, 59.076, -0.10118, 2.0706),
+        27: (165.31, 140.99, 147.98, 61.807, 0.59621, 1.9519),
+        31: (177.1, 150.89, 152.25, 64.438, 0.96674, 1.8952),
+    },
+    "ss_cold": {
+        0: (94.013, 73.681, 114.79, 63.476, -3.6173, 2.457),
+        4: (106.92, 83.473, 118.34, 66.265, -2.6031, 2.309),
+        8: (119.84, 93.297, 121.82, 70.455, -1.7558, 2.1895),
+        14: (139.2, 107.97, 127.17, 81.07, -0.63197, 2.0472),
+        20: (158.58, 122.74, 132.24, 100.8, 0.56907, 1.9357),
+        27: (181.17, 139.86, 138.41, 143.54, 2.7695, 1.8305),
+        31: (194.08, 149.66, 141.96, 181.72, 5.1958, 1.7785),
+    },
+    "ff_hot": {
+        0: (80.068, 74.507, 124.79, 65.981, 0.58044, 2.9172),
+        4: (91.074, 84.462, 129.45, 64.298, 1.2131, 2.725),
+        8: (102.08, 94.392, 134.1, 62.686, 1.7108, 2.5671),
+        14: (118.59, 109.34, 141.09, 60.283, 2.2953, 2.3774),
+        20: (135.11, 124.21, 148.08, 58.136, 2.7455, 2.228),
+        27: (154.37, 141.63, 156.24, 55.737, 3.1735, 2.0896),
+        31: (165.38, 151.59, 160.89, 54.589, 3.3865, 2.0235),
+    },
+}
 
 
 # ideal allpass sections
@@ -74,10 +158,12 @@ def delay_errors(group_delay, phase, frequency):
     return group_delay / TARGET - 1, phase_delay / TARGET - 1
 
 
-def minimax(errors, start, reach=0.5):
+def minimax(errors, start, reach=0.5, bounds=None):
     """Minimise the largest |error| by SLSQP on the epigraph form, each variable within
-    reach of its start."""
+    reach of its start or within bounds (lower, upper)."""
     start = np.asarray(start, dtype=float)
+    if bounds is None:
+        bounds = (start - reach, start + reach)
     worst = float(np.max(np.abs(errors(start))))
     cache = {}
 
@@ -105,7 +191,7 @@ def minimax(errors, start, reach=0.5):
          "jac": lambda z: np.hstack([jacobian(z[:-1]), ones(z)])}]
     result = optimize.minimize(lambda z: z[-1], np.append(start, worst), method="SLSQP",
                                jac=lambda z: np.eye(len(z))[-1], constraints=constraints,
-                               bounds=[(x - reach, x + reach) for x in start] + [(0, None)],
+                               bounds=list(zip(*bounds)) + [(0, None)],
                                options={"maxiter": 500, "ftol": 1e-10})
     best = result.x[:-1]
     if float(np.max(np.abs(errors(best)))) > worst:
@@ -190,13 +276,29 @@ class Unit:
     cmfb_c: float
     mim: Mim = field(repr=False)
     source: str = str(UNIT_FILE)
+    code: int = CODE
+    follower_in_ohms: float = 0.0
+    follower_in_own: float = SF_IN_OWN
+    follower_out_loss: float = 0.0
+    calibrated: bool = False
 
     @property
     def kt4(self):
         return 4 * BOLTZMANN * (self.temperature + 273.15)
 
+    def follower_in(self, load, frequency):
+        """Input follower into `load` a side."""
+        pole = 1 / (2 * math.pi * self.follower_in_ohms * (self.follower_in_own + load))
+        return self.follower_in_gain / (1 + 1j * np.asarray(frequency, dtype=float) / pole)
 
-def load_unit(corner="tt", path=UNIT_FILE):
+    def follower_out(self, frequency):
+        return self.follower_out_gain / (
+            1 + 1j * np.asarray(frequency, dtype=float) / self.follower_out_pole)
+
+
+def load_unit(corner="tt", path=UNIT_FILE, calibrated=True):
+    """The unit and follower figures of a corner at code 14, with the in-situ corrections of
+    IN_SITU unless calibrated is False."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -211,28 +313,65 @@ def load_unit(corner="tt", path=UNIT_FILE):
     def value(key):
         if key not in table:
             raise MeasureError(f"{path}: [{corner}] has no {key}")
-        number = float(table[key])
+        try:
+            number = float(table[key])
+        except (TypeError, ValueError):
+            raise MeasureError(f"{path}: [{corner}] {key} is not a number") from None
         if not math.isfinite(number):
             raise MeasureError(f"{path}: [{corner}] {key} is not finite")
         return number
 
-    gm = value("gm_us") * 1e-6
+    def positive(key):
+        number = value(key)
+        if number <= 0:
+            raise MeasureError(f"{path}: [{corner}] {key} must be positive")
+        return number
+
+    gm = positive("gm_us") * 1e-6
     temperature, cap_corner = CORNERS[corner]
-    return Unit(
-        corner=corner, temperature=temperature, gm=gm, current=value("current_ua") * 1e-6,
-        gout=value("gout_pct") / 100 * gm, noise_factor=value("noise_factor"),
+    pole = positive("follower_in_pole_mhz") * 1e6
+    unit = Unit(
+        corner=corner, temperature=temperature, gm=gm, current=positive("current_ua") * 1e-6,
+        gout=value("gout_pct") / 100 * gm, noise_factor=positive("noise_factor"),
         cin=value("cin_ff") * 1e-15, cout=value("cout_ff") * 1e-15,
-        hd3_dbc=value("hd3_dbc"), hd3_vppd=value("hd3_vppd"),
-        follower_in_gain=value("follower_in_gain"),
-        follower_in_pole=value("follower_in_pole_mhz") * 1e6,
+        hd3_dbc=value("hd3_dbc"), hd3_vppd=positive("hd3_vppd"),
+        follower_in_gain=positive("follower_in_gain"),
+        follower_in_pole=positive("follower_in_pole_mhz") * 1e6,
         follower_in_noise=value("follower_in_noise_nv") * 1e-9,
-        follower_out_gain=value("follower_out_gain"),
-        follower_out_pole=value("follower_out_pole_mhz") * 1e6,
+        follower_out_gain=positive("follower_out_gain"),
+        follower_out_pole=positive("follower_out_pole_mhz") * 1e6,
         follower_out_noise=value("follower_out_noise_nv") * 1e-9,
         follower_out_cin=value("follower_out_cin_ff") * 1e-15,
         # one sense resistor a side is 1/(2R) in the half-circuit equations
-        cmfb_g=1 / (2 * value("cmfb_sense_kohm") * 1e3), cmfb_c=value("cmfb_cin_ff") * 1e-15,
-        mim=read_mim(cap_corner), source=str(path))
+        cmfb_g=1 / (2 * positive("cmfb_sense_kohm") * 1e3), cmfb_c=value("cmfb_cin_ff") * 1e-15,
+        mim=read_mim(cap_corner), source=str(path),
+        follower_in_ohms=1 / (2 * math.pi * pole * (SF_IN_OWN + SF_IN_BENCH_LOAD)))
+    if not calibrated:
+        return unit
+    node, shift, scale, ohms, own, loss = IN_SITU[corner]
+    return Unit(**{**unit.__dict__, "gm": unit.gm * scale, "current": unit.current * scale,
+                   "gout": unit.gout * scale + shift, "cmfb_c": unit.cmfb_c + node,
+                   "follower_in_ohms": ohms, "follower_in_own": own, "follower_out_loss": loss,
+                   "calibrated": True})
+
+
+def at_code(unit, code):
+    """The unit at another trim code, from the code-14 figures and the code table ratios."""
+    if code not in CODES:
+        raise MeasureError(f"code {code} is outside 0 to {CODES[-1]}")
+    if unit.corner not in CODE_TABLE:
+        raise MeasureError(f"no code table for corner {unit.corner}")
+    table = CODE_TABLE[unit.corner]
+    codes = sorted(table)
+    columns = np.array([table[k] for k in codes]).T
+    here = [float(np.interp(code, codes, column)) for column in columns]
+    there = [float(np.interp(unit.code, codes, column)) for column in columns]
+    gm = unit.gm * here[0] / there[0]
+    gout = (unit.gout / unit.gm + (here[4] - there[4]) / 200) * gm
+    return Unit(**{**unit.__dict__, "gm": gm, "current": unit.current * here[1] / there[1],
+                   "cin": unit.cin * here[2] / there[2], "cout": unit.cout * here[3] / there[3],
+                   "gout": gout, "noise_factor": unit.noise_factor * here[5] / there[5],
+                   "code": code})
 
 
 def ideal_unit(unit):
@@ -292,11 +431,15 @@ class Section:
     counts: Counts
     mim_a: float
     mim_b: float
-    next_cin: float
+    load: float
+    wire: float = WIRE_NODE
+    # half-circuit conductance of the next stage at 25 MHz, growing as f^2
+    load_loss: float = 0.0
 
     def parasitic(self, unit):
-        """Per-side capacitance and half-circuit loss that the units and CMFB put on a, b, o."""
-        capacitance = dict.fromkeys(NODES, unit.cmfb_c)
+        """Per-side capacitance and half-circuit loss that the units, CMFB and wires put on
+        a, b and o."""
+        capacitance = dict.fromkeys(NODES, unit.cmfb_c + self.wire)
         loss = dict.fromkeys(NODES, unit.cmfb_g)
         for name, (source, target, _) in WIRING.items():
             count = getattr(self.counts, name)
@@ -304,19 +447,29 @@ class Section:
                 capacitance[source] += count * unit.cin
             capacitance[target] += count * unit.cout
             loss[target] += count * unit.gout
-        capacitance["o"] += self.next_cin
+        capacitance["o"] += self.load
         return capacitance, loss
 
-    def matrices(self, unit, frequency):
-        """Nodal admittance Y (per frequency) and drive vector, for the nodes a, b, o."""
+    def totals(self, unit):
         capacitance, loss = self.parasitic(unit)
         capacitance["a"] += self.mim_a
         capacitance["b"] += self.mim_b
+        return capacitance, loss
+
+    def shares(self, unit):
+        """MIM over the whole capacitance of nodes a and b."""
+        capacitance, _ = self.totals(unit)
+        return self.mim_a / capacitance["a"], self.mim_b / capacitance["b"]
+
+    def matrices(self, unit, frequency):
+        """Nodal admittance Y (per frequency) and drive vector, for the nodes a, b, o."""
+        capacitance, loss = self.totals(unit)
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
         y = np.zeros((len(s), 3, 3), dtype=complex)
         drive = np.zeros(3)
         for k, node in enumerate(NODES):
             y[:, k, k] = s * capacitance[node] / 2 + loss[node]
+        y[:, 2, 2] += self.load_loss * (np.asarray(frequency) / NOISE_HZ)**2
         for name, (source, target, sign) in WIRING.items():
             g = sign * getattr(self.counts, name) * unit.gm
             if source == "in":
@@ -332,14 +485,13 @@ class Section:
 
     def response(self, unit, frequency):
         """vo/vin, solved by hand for the wiring above because the fits call it often."""
-        capacitance, loss = self.parasitic(unit)
-        capacitance["a"] += self.mim_a
-        capacitance["b"] += self.mim_b
+        capacitance, loss = self.totals(unit)
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
         counts, gm = self.counts, unit.gm
         node_a = s * capacitance["a"] / 2 + loss["a"]
         node_b = s * capacitance["b"] / 2 + loss["b"] + counts.gq * gm
-        node_o = s * capacitance["o"] / 2 + loss["o"] + counts.gl * gm
+        node_o = (s * capacitance["o"] / 2 + loss["o"] + counts.gl * gm
+                  + self.load_loss * (np.asarray(frequency) / NOISE_HZ)**2)
         vb = counts.gin * gm * node_a / (node_a * node_b + counts.gab * counts.gba * gm**2)
         return (counts.gd * gm - counts.ge * gm * vb) / node_o
 
@@ -349,19 +501,31 @@ class Section:
         return np.linalg.inv(y)[:, 2, :]
 
 
-def follower(gain, pole, frequency):
-    return gain / (1 + 1j * np.asarray(frequency, dtype=float) / pole)
+def section_loads(counts, unit):
+    """Per-side load on each section output: the next stage's inputs and the route to them."""
+    inputs = [c.input_units * unit.cin for c in counts[1:]] + [unit.follower_out_cin]
+    return [value + WIRE_CHAIN for value in inputs]
+
+
+def loaded(sections, unit):
+    """The chain of these sections, the last one loaded by the output follower's
+    conductance."""
+    sections[-1].load_loss = unit.follower_out_loss
+    return Chain(sections)
 
 
 @dataclass
 class Chain:
     sections: list
 
+    def input_load(self, unit):
+        return self.sections[0].counts.input_units * unit.cin + WIRE_CHAIN
+
     def stages(self, unit, frequency):
         """Input follower, each section, output follower."""
-        return ([follower(unit.follower_in_gain, unit.follower_in_pole, frequency)]
+        return ([unit.follower_in(self.input_load(unit), frequency)]
                 + [section.response(unit, frequency) for section in self.sections]
-                + [follower(unit.follower_out_gain, unit.follower_out_pole, frequency)])
+                + [unit.follower_out(frequency)])
 
     def response(self, unit, frequency):
         return np.prod(self.stages(unit, frequency), axis=0)
@@ -378,50 +542,40 @@ class Chain:
         return -slope.imag / (2 * np.pi), -phase / (2 * np.pi * frequency)
 
 
-def ideal_mim(counts, fr, q, unit):
-    """Per-side MIM on a and b that gives fr and Q with ideal units."""
+def build_chain(counts, capacitors, unit):
+    """Sections from unit counts and per-side MIM (a, b) in farads, with their loads."""
+    return loaded([Section(c, a, b, load) for c, (a, b), load
+                   in zip(counts, capacitors, section_loads(counts, unit))], unit)
+
+
+def ideal_capacitance(counts, fr, q, unit):
+    """Per-side total capacitance of a and b that gives fr and Q with lossless units."""
     wr = 2 * np.pi * fr
     cb = q * counts.gq * unit.gm / wr
     ca = counts.gab * counts.gba * unit.gm**2 / (wr**2 * cb)
     return 2 * ca, 2 * cb
 
 
-def section_for(counts, fr, q, unit, next_cin):
+def section_for(counts, fr, q, unit, load, wire=WIRE_NODE):
     """A section whose node capacitance, parasitics included, is the ideal one."""
-    section = Section(counts, 0.0, 0.0, next_cin)
+    section = Section(counts, 0.0, 0.0, load, wire)
     capacitance, _ = section.parasitic(unit)
-    total_a, total_b = ideal_mim(counts, fr, q, unit)
+    total_a, total_b = ideal_capacitance(counts, fr, q, unit)
     section.mim_a = total_a - capacitance["a"]
     section.mim_b = total_b - capacitance["b"]
     return section
 
 
-# unit counts
-
-def candidates():
-    """Unit counts that make an allpass with M from 1.5 to 2.5 and K from 1 to 2."""
-    found = []
-    for gq, gin, gd, gl, gab, gba in itertools.product(
-            (1, 2, 3), range(2, 8), range(1, 7), range(1, 7), range(1, 5), range(1, 5)):
-        if not 1.5 <= gin / gq <= 2.5 or not 1 <= gd / gl <= 2:
-            continue
-        ge, remainder = divmod(2 * gd * gq, gin)
-        if remainder == 0:
-            found.append(Counts(gab, gba, gq, gin, gd, ge, gl))
-    return found
+def chain_for(counts, sections, unit):
+    """Sections at the ideal node capacitance, each loaded by the next stage."""
+    return loaded([section_for(c, fr, q, unit, load) for c, (fr, q), load
+                   in zip(counts, sections, section_loads(counts, unit))], unit)
 
 
-@dataclass
-class Figures:
-    """One candidate section, measured on its own with the unit's losses."""
-    counts: Counts
-    gain: float
-    swing: float
-    noise: float
-
+# noise, distortion and swing
 
 def section_noise(section, unit, frequency=NOISE_HZ):
-    """Output noise PSD (V^2/Hz) of a section at one frequency."""
+    """Output noise PSD (V^2/Hz) of a section at one frequency, its CMFB sense included."""
     impedance = np.abs(section.transimpedance(unit, [frequency])[0])**2
     current = dict.fromkeys(NODES, unit.kt4 * unit.cmfb_g)
     for name, (_, target, _) in WIRING.items():
@@ -429,178 +583,21 @@ def section_noise(section, unit, frequency=NOISE_HZ):
     return float(sum(impedance[k] * current[node] for k, node in enumerate(NODES)))
 
 
-def measure_candidate(counts, fr, q, unit):
-    section = section_for(counts, fr, q, unit, counts.input_units * unit.cin)
-    if min(section.mim_a, section.mim_b) <= 0:
-        return None
-    voltages = np.abs(section.nodes(unit, BAND_HZ))
-    gain = float(np.abs(section.response(unit, [NOISE_HZ])[0]))
-    return Figures(counts, gain, max(1.0, float(np.max(voltages))),
-                   section_noise(section, unit) / gain**2)
-
-
-def pareto(figures):
-    """Drop every candidate that another matches or beats on units, noise and swing."""
-    kept = []
-    for item in sorted(figures, key=lambda f: (f.counts.total, f.noise, f.swing)):
-        if not any(other.noise <= item.noise and other.swing <= item.swing for other in kept):
-            kept.append(item)
-    return kept
-
-
-def corner_noise_scale(unit, corner):
-    """PSD factor of the sections at a corner once the trim has matched gm to the MIM."""
-    other = load_unit(corner, unit.source)
-    area = MIM_UNIT_UM
-    ratio = other.mim.capacitance(area, area) / unit.mim.capacitance(area, area)
-    return other.kt4 * other.noise_factor / (unit.kt4 * unit.noise_factor) / ratio
-
-
-def choose_counts(sections, unit, unit_budget, gain_window_db=0.5, limit=20, swing_limit=SWING_LIMIT):
-    """Unit counts of the three sections that keep each unit input within SWING_LIMIT of
-    the output and the gain within gain_window_db of 0 dB, best first, as (units,
-    worst-corner input noise in nV/rtHz, counts). Sets within unit_budget come first,
-    lowest noise first; the rest follow, fewest units first.
-    """
-    fronts = []
-    for fr, q in sections:
-        measured = [m for m in (measure_candidate(c, fr, q, unit) for c in candidates()) if m]
-        # prune within each K only, so that every gain stays on offer
-        fronts.append([item for k in sorted({m.counts.k for m in measured})
-                       for item in pareto([m for m in measured if m.counts.k == k])])
-    first, second, third = fronts
-
-    def column(front, name):
-        return np.array([getattr(item, name) for item in front])
-
-    a_in = abs(follower(unit.follower_in_gain, unit.follower_in_pole, NOISE_HZ))
-    a_out = abs(follower(unit.follower_out_gain, unit.follower_out_pole, NOISE_HZ))
-    corners = [(corner_noise_scale(unit, corner), load_unit(corner, unit.source))
-               for corner in CORNERS]
-
-    # sections two and three on a grid, section one in a loop
-    gain2, gain3 = column(second, "gain")[:, None], column(third, "gain")[None, :]
-    swing2, swing3 = column(second, "swing")[:, None], column(third, "swing")[None, :]
-    noise2, noise3 = column(second, "noise")[:, None], column(third, "noise")[None, :]
-    units23 = (np.array([item.counts.total for item in second])[:, None]
-               + np.array([item.counts.total for item in third])[None, :])
-
-    best = []
-    for index, item in enumerate(first):
-        through = a_in * item.gain * gain2 * gain3
-        keep = np.abs(20 * np.log10(through * a_out)) <= gain_window_db
-        keep &= item.swing / (item.gain * gain2 * gain3 * a_out) <= swing_limit
-        keep &= swing2 / (gain2 * gain3 * a_out) <= swing_limit
-        keep &= swing3 / (gain3 * a_out) <= swing_limit
-        if not keep.any():
-            continue
-        sections_psd = (item.noise / a_in**2 + noise2 / (a_in * item.gain)**2
-                        + noise3 / (a_in * item.gain * gain2)**2)
-        worst = 0.0
-        for scale, other in corners:
-            psd = (other.kt4 * 2 * SOURCE_OHMS + other.follower_in_noise**2
-                   + scale * sections_psd + (other.follower_out_noise / through)**2)
-            worst = np.maximum(worst, np.sqrt(psd) * 1e9)
-        units = item.counts.total + units23
-        rows, columns = np.nonzero(keep)
-        worst, units = worst[rows, columns], units[rows, columns]
-        order = np.lexsort((units, worst, np.maximum(units - unit_budget, 0)))[:limit]
-        best += [(int(units[k]), float(worst[k]), (index, rows[k], columns[k])) for k in order]
-
-    best.sort(key=lambda choice: (max(choice[0] - unit_budget, 0), choice[1], choice[0]))
-    return [(units, noise, (first[i].counts, second[j].counts, third[k].counts))
-            for units, noise, (i, j, k) in best[:limit]]
-
-
-# capacitors
-
-@dataclass
-class MimArray:
-    """Per-side capacitor: count devices of the unit size and at most one odd device."""
-    count: int
-    width_um: float
-    length_um: float
-    odd_width_um: float
-
-    def capacitance(self, mim):
-        odd = mim.capacitance(self.odd_width_um, self.length_um) if self.odd_width_um else 0.0
-        return self.count * mim.capacitance(self.width_um, self.length_um) + odd
-
-    def describe(self):
-        parts = [f"{self.count} x {self.width_um:.2f} x {self.length_um:.2f} um"] if self.count else []
-        if self.odd_width_um:
-            parts.append(f"1 x {self.odd_width_um:.2f} x {self.length_um:.2f} um")
-        return " + ".join(parts)
-
-
-def mim_array(capacitance, mim, size=MIM_UNIT_UM):
-    """Unit devices plus one odd device of the same length, on a 0.01 um grid."""
-    unit = mim.capacitance(size, size)
-    count = int(capacitance // unit)
-    remainder = capacitance - count * unit
-    if remainder < 0.002 * unit:
-        return MimArray(count, size, size, 0.0)
-    if remainder < mim.capacitance(MIM_LEAST_UM, size) and count:
-        count -= 1
-        remainder += unit
-    width = remainder / (mim.area_f_per_um2 * (size + mim.edge_um)) - mim.edge_um
-    return MimArray(count, size, size, max(MIM_LEAST_UM, round(width, 2)))
-
-
-# sizing
-
-def chain_for(counts, sections, unit):
-    """Sections at the ideal node capacitance, each loaded by the next one's inputs."""
-    loads = [c.input_units * unit.cin for c in counts[1:]] + [unit.follower_out_cin]
-    return Chain([section_for(c, fr, q, unit, load)
-                  for c, (fr, q), load in zip(counts, sections, loads)])
-
-
-def chain_errors(chain, unit, frequency):
-    gd, pd = chain.delays(unit, frequency)
-    return gd / TARGET - 1, pd / TARGET - 1
-
-
-def fit_capacitors(chain, unit):
-    """Refit the node capacitors so the lossy chain, followers included, holds 25 ns."""
-    totals = []
-    for section in chain.sections:
-        capacitance, _ = section.parasitic(unit)
-        totals.append((section.mim_a + capacitance["a"], section.mim_b + capacitance["b"]))
-
-    def apply(x):
-        for k, section in enumerate(chain.sections):
-            capacitance, _ = section.parasitic(unit)
-            section.mim_a = totals[k][0] * math.exp(x[2 * k]) - capacitance["a"]
-            section.mim_b = totals[k][1] * math.exp(x[2 * k + 1]) - capacitance["b"]
-
-    def errors(x):
-        apply(x)
-        return np.concatenate(chain_errors(chain, unit, FIT_HZ))
-
-    apply(minimax(errors, np.zeros(2 * len(chain.sections))))
-    return chain
-
-
-def corner_unit(unit, corner):
-    """A corner's unit with gm trimmed to track the MIM, as the trim code does."""
-    other = load_unit(corner, unit.source)
-    size = MIM_UNIT_UM
-    ratio = other.mim.capacitance(size, size) / unit.mim.capacitance(size, size)
-    gm = unit.gm * ratio
-    return Unit(**{**other.__dict__, "gm": gm, "gout": other.gout / other.gm * gm})
+def noise_parts(chain, unit, frequency=NOISE_HZ):
+    """Input-referred PSD (V^2/Hz) of the source, the followers and each section."""
+    stages = [stage[0] for stage in chain.stages(unit, [frequency])]
+    parts = {"source": unit.kt4 * 2 * SOURCE_OHMS, "input_followers": unit.follower_in_noise**2}
+    gain = abs(stages[0])
+    for k, (section, stage) in enumerate(zip(chain.sections, stages[1:-1]), 1):
+        gain *= abs(stage)
+        parts[f"section{k}"] = section_noise(section, unit, frequency) / gain**2
+    parts["output_followers"] = (unit.follower_out_noise / gain)**2
+    return parts
 
 
 def input_noise(chain, unit, frequency=NOISE_HZ):
     """Input-referred noise density (V/rtHz) at the pins, 2 x 50 ohm source included."""
-    stages = [stage[0] for stage in chain.stages(unit, [frequency])]
-    psd = unit.kt4 * 2 * SOURCE_OHMS + unit.follower_in_noise**2
-    gain = abs(stages[0])
-    for section, stage in zip(chain.sections, stages[1:-1]):
-        gain *= abs(stage)
-        psd += section_noise(section, unit, frequency) / gain**2
-    psd += (unit.follower_out_noise / gain)**2
-    return math.sqrt(psd)
+    return math.sqrt(sum(noise_parts(chain, unit, frequency).values()))
 
 
 def hd3_estimate(chain, unit, frequency=HD3_HZ, output_vppd=OUTPUT_VPPD):
@@ -624,18 +621,417 @@ def hd3_estimate(chain, unit, frequency=HD3_HZ, output_vppd=OUTPUT_VPPD):
     return 20 * math.log10(abs(harmonic) / (output_vppd / 2))
 
 
-def worst_swing(chain, unit, frequency=BAND_HZ):
-    """Largest unit input over the output, at any node and frequency in the band."""
+def node_swings(chain, unit, frequency=BAND_HZ):
+    """Largest voltage over the chain output of each node that unit inputs read, in the band:
+    {(section, node): ratio}, the input of section 1 as (1, 'in')."""
     stages = chain.stages(unit, frequency)
     output = np.abs(np.prod(stages, axis=0))
     level = stages[0]
-    worst = 0.0
-    for section, stage in zip(chain.sections, stages[1:-1]):
+    swings = {(1, "in"): float(np.max(np.abs(level) / output))}
+    for k, (section, stage) in enumerate(zip(chain.sections, stages[1:-1]), 1):
         voltages = np.abs(section.nodes(unit, frequency) * level[:, None])
-        worst = max(worst, float(np.max(voltages / output[:, None])),
-                    float(np.max(np.abs(level) / output)))
+        for index, node in enumerate(NODES):
+            swings[(k, node)] = float(np.max(voltages[:, index] / output))
         level = level * stage
-    return worst
+    return swings
+
+
+def worst_swing(chain, unit, frequency=BAND_HZ):
+    """Largest unit input over the output, at any node and frequency in the band."""
+    return max(node_swings(chain, unit, frequency).values())
+
+
+# capacitor arrays
+
+@dataclass
+class MimArray:
+    """Per-side capacitor: count devices of the unit size and at most one odd device."""
+    count: int
+    width_um: float
+    length_um: float
+    odd_width_um: float
+
+    def capacitance(self, mim):
+        odd = mim.capacitance(self.odd_width_um, self.length_um) if self.odd_width_um else 0.0
+        return self.count * mim.capacitance(self.width_um, self.length_um) + odd
+
+    def describe(self):
+        parts = [f"{self.count} x {self.width_um:.2f} x {self.length_um:.2f} um"] if self.count else []
+        if self.odd_width_um:
+            parts.append(f"1 x {self.odd_width_um:.2f} x {self.length_um:.2f} um")
+        return " + ".join(parts)
+
+
+def least_mim(mim):
+    return mim.capacitance(MIM_LEAST_UM, MIM_UNIT_UM)
+
+
+def mim_array(capacitance, mim, size=MIM_UNIT_UM):
+    """Unit devices plus one odd device of the same length, on a 0.01 um grid."""
+    unit = mim.capacitance(size, size)
+    count = int(capacitance // unit)
+    remainder = capacitance - count * unit
+    if remainder < 0.002 * unit:
+        return MimArray(count, size, size, 0.0)
+    if remainder < mim.capacitance(MIM_LEAST_UM, size) and count:
+        count -= 1
+        remainder += unit
+    width = remainder / (mim.area_f_per_um2 * (size + mim.edge_um)) - mim.edge_um
+    return MimArray(count, size, size, max(MIM_LEAST_UM, round(width, 2)))
+
+
+# screening of unit sets, one section at a time
+
+GROUPS = tuple(WIRING)
+
+
+@functools.lru_cache(maxsize=4)
+def unit_sets(most):
+    """Unit counts (rows in WIRING order) with M = Gin/Gq from 1 to 3, K = Gd/GL from 0.75
+    to 1.5, and Ge Gin/(2 Gd Gq) from 1 to 2, at most `most` units in all."""
+    rows = []
+    for gq in range(1, 7):
+        for gin in range(gq, 3 * gq + 1):
+            for gd, gl in itertools.product(range(1, 11), range(1, 11)):
+                if not 0.75 <= gd / gl <= 1.5:
+                    continue
+                lowest = -(-2 * gd * gq // gin)
+                for ge in range(lowest, 4 * gd * gq // gin + 1):
+                    for gab, gba in itertools.product(range(1, 11), range(1, 11)):
+                        if gab + gba + gq + gin + gd + ge + gl <= most:
+                            rows.append((gab, gba, gq, gin, gd, ge, gl))
+    return np.array(rows, dtype=int)
+
+
+# points where each unit set is fitted to its section's share of the delay
+SHARE_HZ = np.arange(20e6, 40e6 + 1, 2.5e6)
+
+
+class Sets:
+    """Unit sets of one section as arrays, with their parasitics and the node equations."""
+
+    def __init__(self, counts, unit, load, load_loss=0.0):
+        self.counts = counts
+        self.unit = unit
+        self.load_loss = load_loss
+        gab, gba, gq, gin, gd, ge, gl = counts.T.astype(float)
+        self.columns = dict(zip(GROUPS, (gab, gba, gq, gin, gd, ge, gl)))
+        base = unit.cmfb_c + WIRE_NODE
+        self.parasitic_a = gab * unit.cin + gba * unit.cout + base
+        self.parasitic_b = (gba + gq + ge) * unit.cin + (gab + gq + gin) * unit.cout + base
+        self.parasitic_o = gl * unit.cin + (gd + ge + gl) * unit.cout + base + load
+        self.loss_a = gba * unit.gout + unit.cmfb_g
+        self.loss_b = (gab + gq + gin) * unit.gout + unit.cmfb_g
+        self.loss_o = (gd + ge + gl) * unit.gout + unit.cmfb_g
+
+    def solve(self, total_a, total_b, frequency):
+        """Node admittances, determinant and the voltages of a, b, o for 1 V in."""
+        c, g = self.columns, self.unit.gm
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)[None, :]
+        node_a = s * total_a[:, None] / 2 + self.loss_a[:, None]
+        node_b = s * total_b[:, None] / 2 + (self.loss_b + c["gq"] * g)[:, None]
+        node_o = (s * self.parasitic_o[:, None] / 2 + (self.loss_o + c["gl"] * g)[:, None]
+                  + self.load_loss * (s.imag / (2 * np.pi * NOISE_HZ))**2)
+        determinant = node_a * node_b + (c["gab"] * c["gba"] * g**2)[:, None]
+        numerator = c["gd"][:, None] * determinant - (c["ge"] * c["gin"] * g)[:, None] * node_a
+        vb = node_a * (c["gin"] * g)[:, None] / determinant
+        va = -(c["gba"] * g)[:, None] * vb / node_a
+        vo = g * numerator / (determinant * node_o)
+        return node_a, node_o, determinant, numerator, va, vb, vo
+
+    def phase(self, total_a, total_b, frequency):
+        """Phase of vo/vin, continuous below the section's own resonance: each factor keeps
+        its angle within +-90 deg there."""
+        c, g = self.columns, self.unit.gm
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)[None, :]
+        node_a = s * (total_a / 2)[:, None] + self.loss_a[:, None]
+        node_b = s * (total_b / 2)[:, None] + (self.loss_b + c["gq"] * g)[:, None]
+        node_o = (s * (self.parasitic_o / 2)[:, None] + (self.loss_o + c["gl"] * g)[:, None]
+                  + self.load_loss * (s.imag / (2 * np.pi * NOISE_HZ))**2)
+        determinant = node_a * node_b + (c["gab"] * c["gba"] * g**2)[:, None]
+        numerator = c["gd"][:, None] * determinant - (c["ge"] * c["gin"] * g)[:, None] * node_a
+        return np.angle(numerator) - np.angle(determinant) - np.angle(node_o)
+
+    def delays(self, x, frequency):
+        """Group and phase delay for log total capacitances x = (n, 2)."""
+        total_a, total_b = np.exp(x[:, 0]), np.exp(x[:, 1])
+        step = 1e-4 * frequency
+        rise = (self.phase(total_a, total_b, frequency + step)
+                - self.phase(total_a, total_b, frequency - step))
+        omega = 2 * np.pi * frequency
+        return (-rise / (4 * np.pi * step),
+                -self.phase(total_a, total_b, frequency) / omega)
+
+
+def fit_sets(sets, fr, q, iterations=8):
+    """Total capacitance of a and b for each set, at least its parasitics and the least MIM
+    device, so that its group and phase delay follow the ideal section (fr, Q) from 20 to
+    40 MHz; projected Gauss-Newton, one 2 x 2 step per set. Returns the totals and each
+    set's largest error against the target delay."""
+    frequency = SHARE_HZ
+    want_gd = ideal_group_delay(frequency, [(fr, q)])
+    want_pd = -ideal_phase(frequency, [(fr, q)]) / (2 * np.pi * frequency)
+
+    def residual(x):
+        gd, pd = sets.delays(x, frequency)
+        return np.concatenate([gd - want_gd, pd - want_pd], axis=1) / TARGET
+
+    least = least_mim(sets.unit.mim)
+    lower = np.log(np.stack([sets.parasitic_a + least, sets.parasitic_b + least], axis=1))
+    x = np.maximum(np.log(np.stack(ideal_capacitance_arrays(sets, fr, q), axis=1)), lower)
+    for _ in range(iterations):
+        base = residual(x)
+        jacobian = np.stack([(residual(x + step) - base) / 1e-6
+                             for step in (np.array([1e-6, 0.0]), np.array([0.0, 1e-6]))],
+                            axis=2)
+        normal = np.einsum("nfi,nfj->nij", jacobian, jacobian) + 1e-12 * np.eye(2)
+        gradient = np.einsum("nfi,nf->ni", jacobian, base)
+        step = np.clip(np.linalg.solve(normal, gradient[..., None])[..., 0], -0.3, 0.3)
+        x = np.maximum(x - step, lower)
+    error = np.max(np.abs(residual(x)), axis=1)
+    return np.exp(x[:, 0]), np.exp(x[:, 1]), np.nan_to_num(error, nan=np.inf)
+
+
+def ideal_capacitance_arrays(sets, fr, q):
+    c, g = sets.columns, sets.unit.gm
+    wr = 2 * np.pi * fr
+    return 2 * c["gab"] * c["gba"] * g / (wr * q * c["gq"]), 2 * q * c["gq"] * g / wr
+
+
+@dataclass
+class Front:
+    """Unit sets of one section, each with its node capacitance fitted to the section's share
+    of the delay and room for MIM on a and b, and their figures: gain (band and 25 MHz),
+    largest node over the section input in the band, input-referred noise PSD at 25 MHz,
+    and the MIM shares."""
+    counts: np.ndarray
+    total_a: np.ndarray
+    total_b: np.ndarray
+    gain: np.ndarray
+    peak: np.ndarray
+    noise: np.ndarray
+    share_a: np.ndarray
+    share_b: np.ndarray
+
+    @property
+    def units(self):
+        return self.counts.sum(axis=1)
+
+    def take(self, keep):
+        return Front(*(getattr(self, name)[keep] for name in self.__dataclass_fields__))
+
+
+# Gain window of the screen at tt. With this unit ff_hot sits about 3 dB below tt, so the
+# screen lets tt run high and the ranking centres the corners.
+SCREEN_GAIN_DB = (-GAIN_WINDOW_DB, 2 * GAIN_WINDOW_DB)
+
+# the screen hands on the best few sets of each bin of tt gain at 25 MHz
+GAIN_BIN_DB = 0.5
+GAIN_BINS = 6
+
+# largest error of a set's fit to its section's delay, against the target delay
+SHARE_ERROR = 0.05
+
+
+def screen(fr, q, unit, load, most, load_loss=0.0):
+    """Figures of every unit set for one section, vectorised over the sets."""
+    sets = Sets(unit_sets(most), unit, load, load_loss)
+    total_a, total_b, error = fit_sets(sets, fr, q)
+    keep = error <= SHARE_ERROR
+    sets = Sets(sets.counts[keep], unit, load, load_loss)
+    total_a, total_b = total_a[keep], total_b[keep]
+
+    c, g = sets.columns, unit.gm
+    node_a, node_o, determinant, _, va, vb, vo = sets.solve(
+        total_a, total_b, np.append(BAND_HZ, NOISE_HZ))
+
+    # output for 1 A into each node, and the noise current there
+    to_o = 1 / node_o[:, -1]
+    to_b = -(c["ge"] * g) * node_a[:, -1] / (determinant[:, -1] * node_o[:, -1])
+    to_a = -(c["ge"] * c["gab"] * g**2) / (determinant[:, -1] * node_o[:, -1])
+    kf = unit.kt4 * unit.noise_factor * g
+    sense = unit.kt4 * unit.cmfb_g
+    psd = (np.abs(to_a)**2 * (c["gba"] * kf + sense)
+           + np.abs(to_b)**2 * ((c["gab"] + c["gq"] + c["gin"]) * kf + sense)
+           + np.abs(to_o)**2 * ((c["gd"] + c["ge"] + c["gl"]) * kf + sense))
+    gain = np.abs(vo)
+    peak = np.maximum(np.maximum(np.abs(va), np.abs(vb)), np.maximum(gain, 1.0))
+    return Front(sets.counts, total_a, total_b, gain, peak, psd / gain[:, -1]**2,
+                 1 - sets.parasitic_a / total_a, 1 - sets.parasitic_b / total_b)
+
+
+def pareto(front):
+    """Keep, for each K and unit count, the lowest-noise set under each of a few limits of
+    swing over its own output."""
+    own = np.max(front.peak[:, :-1] / front.gain[:, :-1], axis=1)
+    k = front.counts[:, 4] / front.counts[:, 6]
+    picked = set()
+    for key in set(zip(k, front.units)):
+        members = np.nonzero((k == key[0]) & (front.units == key[1]))[0]
+        for limit in (1.2, 1.4, SWING_LIMIT, np.inf):
+            under = members[own[members] <= limit]
+            if len(under):
+                picked.add(int(under[np.argmin(front.noise[under])]))
+    return front.take(np.array(sorted(picked), dtype=int))
+
+
+def combine(fronts, unit, budget, limit, strict=True):
+    """Best sets of three sections within `budget` units, lowest tt input noise first, as
+    (noise in nV/rtHz, units, [(counts, (Ca, Cb)) per section]). Each section comes from
+    the front screened with the next section's own input units as its load. Swing, 25 MHz
+    gain and band ripple are screened on each section's fitted node capacitance."""
+    frequency = np.append(BAND_HZ, NOISE_HZ)
+    out = np.abs(unit.follower_out(frequency))
+    fixed = unit.kt4 * 2 * SOURCE_OHMS + unit.follower_in_noise**2
+    third = fronts[2][None]
+    inputs3 = third.counts[:, 3] + third.counts[:, 4]
+
+    found = []
+    for load3 in np.unique(inputs3):
+        last = third.take(inputs3 == load3)
+        if load3 not in fronts[1]:
+            continue
+        second_all = fronts[1][load3]
+        inputs2 = second_all.counts[:, 3] + second_all.counts[:, 4]
+        for load2 in np.unique(inputs2):
+            if load2 not in fronts[0]:
+                continue
+            first, second = fronts[0][load2], second_all.take(inputs2 == load2)
+            found += combine_three(first, second, last, unit, budget, limit, frequency, out,
+                                   fixed, strict)
+    best = {}
+    for item in sorted(found, key=lambda item: item[:2]):
+        key = math.floor(item[3] / GAIN_BIN_DB)
+        best.setdefault(key, []).append(item)
+    centre = sum(SCREEN_GAIN_DB) / 2 / GAIN_BIN_DB
+    keys = sorted(best, key=lambda key: abs(key + 0.5 - centre))[:GAIN_BINS]
+    return [item[:3] for key in sorted(keys) for item in best[key][:limit]]
+
+
+def combine_three(first, second, third, unit, budget, limit, frequency, out, fixed, strict):
+    gain2 = second.gain[:, None, :]
+    tail3 = third.gain * out
+    tail23 = gain2 * tail3[None, :, :]
+    swing3 = np.max(third.peak[:, :-1] / tail3[:, :-1], axis=1)[None, :]
+    swing2 = np.max(second.peak[:, None, :-1] / tail23[:, :, :-1], axis=2)
+    units23 = second.units[:, None] + third.units[None, :]
+
+    found = []
+    for index in range(len(first.counts)):
+        if first.units[index] + units23.min() > budget:
+            continue
+        load = first.counts[index, 3] + first.counts[index, 4]
+        into = np.abs(unit.follower_in(load * unit.cin + WIRE_CHAIN, frequency))
+        through = into * first.gain[index] * tail23
+        swing1 = np.max(first.peak[index, :-1] / (first.gain[index, :-1] * tail23[:, :, :-1]),
+                        axis=2)
+        level = 20 * np.log10(through)
+        keep = first.units[index] + units23 <= budget
+        if strict:
+            keep &= (level[:, :, -1] >= SCREEN_GAIN_DB[0]) & (level[:, :, -1] <= SCREEN_GAIN_DB[1])
+            keep &= np.ptp(level[:, :, :-1], axis=2) <= RIPPLE_DB
+            keep &= np.maximum(swing1, np.maximum(swing2, swing3)) <= SWING_LIMIT
+        if not keep.any():
+            continue
+        g1 = into[-1] * first.gain[index, -1]
+        psd = (fixed + first.noise[index] / into[-1]**2 + second.noise[:, None] / g1**2
+               + third.noise[None, :] / (g1 * gain2[:, :, -1])**2
+               + (unit.follower_out_noise / through[:, :, -1])**2 * out[-1]**2)
+        rows, columns = np.nonzero(keep)
+        noise = np.sqrt(psd[rows, columns]) * 1e9
+        bins = np.floor(level[rows, columns, -1] / GAIN_BIN_DB)
+        chosen = [k for b in np.unique(bins) for k in np.nonzero(bins == b)[0][
+            np.argsort(noise[bins == b])[:limit]]]
+        for k in chosen:
+            picks = (first, index), (second, rows[k]), (third, columns[k])
+            found.append((float(noise[k]), int(first.units[index] + units23[rows[k], columns[k]]),
+                          [(Counts(*(int(v) for v in front.counts[row])),
+                            (float(front.total_a[row]), float(front.total_b[row])))
+                           for front, row in picks], float(level[rows[k], columns[k], -1])))
+    return found
+
+
+# capacitor fit and evaluation
+
+def chain_errors(chain, unit, frequency):
+    gd, pd = chain.delays(unit, frequency)
+    return gd / TARGET - 1, pd / TARGET - 1
+
+
+def fit_capacitors(chain, unit):
+    """Refit the node capacitance so the lossy chain, followers included, holds 25 ns, with
+    at least the least MIM device on every node: least squares first, then minimax."""
+    totals, lowest = [], []
+    least = least_mim(unit.mim)
+    for section in chain.sections:
+        capacitance, _ = section.totals(unit)
+        parasitic, _ = section.parasitic(unit)
+        totals += [capacitance["a"], capacitance["b"]]
+        lowest += [parasitic["a"] + least, parasitic["b"] + least]
+    totals, lowest = np.array(totals), np.array(lowest)
+    lower = np.log(lowest / totals)
+    upper = np.maximum(lower, 0) + 0.7
+
+    def apply(x):
+        values = totals * np.exp(x)
+        for k, section in enumerate(chain.sections):
+            parasitic, _ = section.parasitic(unit)
+            section.mim_a = values[2 * k] - parasitic["a"]
+            section.mim_b = values[2 * k + 1] - parasitic["b"]
+
+    def errors(x):
+        apply(x)
+        return np.concatenate(chain_errors(chain, unit, FIT_HZ))
+
+    start = np.clip(np.zeros(len(totals)), lower + 1e-9, upper - 1e-9)
+    start = optimize.least_squares(errors, start, bounds=(lower, upper), x_scale=0.05).x
+    apply(minimax(errors, start, bounds=(np.maximum(lower, start - 0.1), np.minimum(upper, start + 0.1))))
+    return chain
+
+
+def trim(counts, capacitors, unit_file, corner):
+    """The code whose band-mean group delay is closest to 25 ns at a corner, as the trim
+    search takes it (ties to the lower code), with its unit and chain."""
+    base = load_unit(corner, unit_file)
+    best = None
+    for code in CODES:
+        unit = at_code(base, code)
+        chain = build_chain(counts, [(a.capacitance(unit.mim), b.capacitance(unit.mim))
+                                     for a, b in capacitors], unit)
+        gd, _ = chain.delays(unit, BAND_HZ)
+        distance = abs(float(np.mean(gd)) - TARGET)
+        if best is None or distance < best[0] - 1e-15:
+            best = (distance, code, unit, chain)
+    return best[1:]
+
+
+@dataclass
+class CornerFigures:
+    code: int
+    gd_ns: tuple
+    pd_error_pct: tuple
+    gain_db: tuple
+    ripple_db: float
+    delay_pct: float
+    swing: float
+    noise_nv: float
+    hd3_dbc: float
+    current_ma: float
+
+
+def corner_figures(counts, capacitors, unit_file, corner):
+    code, unit, chain = trim(counts, capacitors, unit_file, corner)
+    gd, pd = chain.delays(unit, BAND_HZ)
+    gain = 20 * np.log10(np.abs(chain.response(unit, BAND_HZ)))
+    pd_error = (pd - gd) / gd * 100
+    return CornerFigures(
+        code=code, gd_ns=(float(gd.min() * 1e9), float(gd.max() * 1e9)),
+        pd_error_pct=(float(pd_error.min()), float(pd_error.max())),
+        gain_db=(float(gain.min()), float(gain.max())), ripple_db=float(np.ptp(gain)),
+        delay_pct=float(np.max(np.abs(gd / TARGET - 1)) * 100),
+        swing=worst_swing(chain, unit), noise_nv=input_noise(chain, unit) * 1e9,
+        hd3_dbc=hd3_estimate(chain, unit),
+        current_ma=sum(c.total for c in counts) * unit.current * 1e3)
 
 
 @dataclass
@@ -653,12 +1049,16 @@ class Sizing:
     gain_max_db: float = 0.0
     ripple_db: float = 0.0
     swing: float = 0.0
+    swings: dict = field(default_factory=dict)
+    shares: list = field(default_factory=list)
     noise_nv: dict = field(default_factory=dict)
+    noise_parts: dict = field(default_factory=dict)
     hd3_dbc: float = 0.0
     units: int = 0
-    clamped: list = field(default_factory=list)
     current_ma: float = 0.0
     power_mw: float = 0.0
+    corners: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
 
 
 def evaluate(sizing):
@@ -671,58 +1071,144 @@ def evaluate(sizing):
     sizing.gain_db = float(20 * np.log10(abs(chain.response(unit, [NOISE_HZ])[0])))
     sizing.gain_min_db, sizing.gain_max_db = float(np.min(gain)), float(np.max(gain))
     sizing.ripple_db = sizing.gain_max_db - sizing.gain_min_db
-    sizing.swing = worst_swing(chain, unit)
-    sizing.noise_nv = {}
-    for corner in CORNERS:
-        other = corner_unit(unit, corner)
-        scaled = Chain([Section(s.counts, a.capacitance(other.mim), b.capacitance(other.mim),
-                                s.next_cin) for s, (a, b) in zip(chain.sections, sizing.capacitors)])
-        sizing.noise_nv[corner] = input_noise(scaled, other) * 1e9
+    sizing.swings = node_swings(chain, unit)
+    sizing.swing = max(sizing.swings.values())
+    sizing.shares = [section.shares(unit) for section in chain.sections]
+    sizing.noise_parts = {name: math.sqrt(value) * 1e9
+                          for name, value in noise_parts(chain, unit).items()}
     sizing.hd3_dbc = hd3_estimate(chain, unit)
     sizing.units = sum(c.total for c in sizing.counts)
     sizing.current_ma = sizing.units * unit.current * 1e3
-    sizing.power_mw = sizing.current_ma * SUPPLY
+    sizing.power_mw = (sizing.current_ma + OTHER_CURRENT * 1e3) * SUPPLY
+    sizing.corners = {corner: corner_figures(sizing.counts, sizing.capacitors, unit.source, corner)
+                      for corner in CORNERS}
+    sizing.noise_nv = {corner: figures.noise_nv for corner, figures in sizing.corners.items()}
+    sizing.misses = misses(sizing)
     return sizing
 
 
-def size(unit=None, sections=None, tries=20, gain_window_db=0.5, swing_limit=None, clamp=False):
-    """Fit, choose unit counts, refit the capacitors with losses and lay them out as MIM.
+def misses(sizing):
+    """Limits that the sizing misses, most important first."""
+    found = []
+    for corner, figures in sizing.corners.items():
+        if figures.delay_pct > DELAY_PCT:
+            found.append(f"delay error {figures.delay_pct:.2f} % at {corner}")
+        if max(map(abs, figures.pd_error_pct)) > PD_PCT:
+            found.append(f"phase delay {max(map(abs, figures.pd_error_pct)):.2f} % off the "
+                         f"group delay at {corner}")
+    if sizing.swing > SWING_LIMIT + 1e-9:
+        found.append(f"swing {sizing.swing:.2f}")
+    for k, (share_a, share_b) in enumerate(sizing.shares, 1):
+        for node, share in (("a", share_a), ("b", share_b)):
+            if share < MIM_SHARE:
+                found.append(f"MIM share {share:.2f} on node {node} of section {k}")
+    for corner, figures in sizing.corners.items():
+        low, high = figures.gain_db
+        if low < -GAIN_WINDOW_DB or high > GAIN_WINDOW_DB:
+            found.append(f"gain {low:.2f} to {high:.2f} dB at {corner}")
+        if figures.ripple_db + RIPPLE_BIAS_DB > RIPPLE_DB:
+            found.append(f"ripple {figures.ripple_db:.2f} dB (chain about "
+                         f"{figures.ripple_db + RIPPLE_BIAS_DB:.2f} dB) at {corner}")
+        limit = HD3_TT_DBC if corner == "tt" else HD3_CORNER_DBC
+        if figures.hd3_dbc > limit:
+            found.append(f"HD3 {figures.hd3_dbc:.1f} dBc at {corner}")
+    if sizing.current_ma > SECTION_CURRENT_BUDGET * 1e3 + 1e-9:
+        found.append(f"section current {sizing.current_ma:.2f} mA")
+    worst = max(sizing.noise_nv, key=sizing.noise_nv.get)
+    if sizing.noise_nv[worst] > NOISE_TARGET_NV:
+        found.append(f"noise {sizing.noise_nv[worst]:.1f} nV/rtHz at {worst}")
+    return found
 
-    With clamp, a set whose node parasitics already exceed the wanted capacitance keeps
-    the least MIM device on that node, and the set with the smallest group-delay error
-    is returned with sizing.clamped naming the nodes that missed.
-    """
+
+def finish(choice, sections, unit):
+    """Fit the capacitors of one choice of unit counts (each with its screened node
+    capacitance), lay them out as MIM arrays and evaluate."""
+    counts = tuple(c for c, _ in choice)
+    chain = loaded([Section(c, a, b, load) for (c, (a, b)), load
+                    in zip(choice, section_loads(counts, unit))], unit)
+    for section in chain.sections:
+        parasitic, _ = section.parasitic(unit)
+        section.mim_a -= parasitic["a"]
+        section.mim_b -= parasitic["b"]
+    chain = fit_capacitors(chain, unit)
+    capacitors = [(mim_array(s.mim_a, unit.mim), mim_array(s.mim_b, unit.mim))
+                  for s in chain.sections]
+    for section, (a, b) in zip(chain.sections, capacitors):
+        section.mim_a, section.mim_b = a.capacitance(unit.mim), b.capacitance(unit.mim)
+    return evaluate(Sizing(sections, counts, capacitors, chain, unit))
+
+
+def ranking(sizing):
+    """Order of preference, in the order the limits were set: delay, swing, node-a
+    MIM, gain and ripple, HD3, section current, each by how far it misses in coarse steps,
+    then the worst-corner noise. Node b is left out because no unit set gives it two
+    thirds MIM with this unit."""
+    corners = sizing.corners.values()
+    delay = max(max(c.delay_pct - DELAY_PCT for c in corners),
+                max(max(map(abs, c.pd_error_pct)) - PD_PCT for c in corners), 0)
+    swing = max(max(c.swing for c in corners) - SWING_LIMIT, 0)
+    share = max(max(MIM_SHARE - a for a, _ in sizing.shares), 0)
+    gain = max(max(max(abs(x) for x in c.gain_db) - GAIN_WINDOW_DB, 0)
+               + max(c.ripple_db + RIPPLE_BIAS_DB - RIPPLE_DB, 0) for c in corners)
+    hd3 = max(max(c.hd3_dbc for c in corners) - HD3_CORNER_DBC, sizing.corners["tt"].hd3_dbc
+              - HD3_TT_DBC, 0)
+    current = max(sizing.current_ma - SECTION_CURRENT_BUDGET * 1e3, 0)
+    return (round(delay / 0.25), round(swing / 0.05), round(share / 0.1),
+            round(max(gain, 0) / 0.25), round(hd3), round(current / 0.5),
+            max(sizing.noise_nv.values()))
+
+
+def size(unit=None, sections=None, budgets=(35, 40, 45, 50, 55, 60), most=24, tries=1):
+    """Fit, screen unit counts for each budget of units, then fit and lay out the capacitors
+    of the best few sets of each and keep the first by ranking.
+
+    With the present kd_ota no set meets every limit (node b has no room for two thirds
+    MIM, and ff_hot sits about 3 dB below tt), so the sizing is the best by ranking and
+    sizing.misses lists what it misses."""
     unit = unit or load_unit("tt")
     sections = sections or fit()
-    budget = int(SECTION_CURRENT_BUDGET / unit.current + 1e-9)
-    swing_limit = swing_limit or SWING_LIMIT
-    least = unit.mim.capacitance(MIM_LEAST_UM, MIM_UNIT_UM)
+    fronts = screen_all(sections, unit, most)
+    found = [best for _, best in best_by_budget(fronts, sections, unit, budgets, tries)
+             if best is not None]
+    if not found:
+        raise MeasureError(f"no unit counts within {max(budgets)} units")
+    return min(found, key=ranking)
 
-    best = None
-    for _, _, counts in choose_counts(sections, unit, budget, gain_window_db, limit=tries,
-                                      swing_limit=swing_limit):
-        chain = fit_capacitors(chain_for(counts, sections, unit), unit)
-        clamped = [f"{k}{node}" for k, section in enumerate(chain.sections, 1)
-                   for node, value in (("a", section.mim_a), ("b", section.mim_b)) if value <= 0]
-        if clamped and not clamp:
-            continue
-        for section in chain.sections:
-            section.mim_a, section.mim_b = max(section.mim_a, least), max(section.mim_b, least)
-        capacitors = [(mim_array(s.mim_a, unit.mim), mim_array(s.mim_b, unit.mim))
-                      for s in chain.sections]
-        for section, (a, b) in zip(chain.sections, capacitors):
-            section.mim_a, section.mim_b = a.capacitance(unit.mim), b.capacitance(unit.mim)
-        sizing = evaluate(Sizing(sections, counts, capacitors, chain, unit))
-        sizing.clamped = clamped
-        if sizing.swing > swing_limit:
-            continue
-        if not clamped:
-            return sizing
-        if best is None or sizing.gd_error_pct < best.gd_error_pct:
-            best = sizing
-    if best is not None:
-        return best
-    raise MeasureError("no unit counts keep the swing and gain within their limits")
+
+def best_by_budget(fronts, sections, unit, budgets, tries):
+    """The first sizing by ranking for each budget. Where no set passes the screen of swing,
+    gain and ripple, the lowest-noise sets are taken without it."""
+    rows = []
+    for budget in budgets:
+        choices = (combine(fronts, unit, budget, tries)
+                   or combine(fronts, unit, budget, tries, strict=False))
+        sizings = [finish(choice, sections, unit) for _, _, choice in choices]
+        rows.append((budget, min(sizings, key=ranking, default=None)))
+    return rows
+
+
+# input units (Gin + Gd) of a next section that the fronts are screened for
+LOADS = range(2, 11)
+
+
+def screen_all(sections, unit, most):
+    """Pareto fronts of the three sections: the first two as {next section's input units:
+    front}, the last one loaded by the output follower, as {None: front}."""
+    fronts = []
+    for (fr, q), loads in zip(sections, (LOADS, LOADS, (None,))):
+        fronts.append({})
+        for units in loads:
+            load = (unit.follower_out_cin if units is None else units * unit.cin) + WIRE_CHAIN
+            loss = unit.follower_out_loss if units is None else 0.0
+            front = pareto(screen(fr, q, unit, load, most, loss))
+            if len(front.counts):
+                fronts[-1][units] = front
+    return fronts
+
+
+def tradeoff(sections, unit, budgets=(35, 41, 47, 50, 55, 60, 70), most=30, tries=1):
+    """Best sizing by ranking for each unit budget, as (budget, sizing)."""
+    return best_by_budget(screen_all(sections, unit, most), sections, unit, budgets, tries)
 
 
 # report
@@ -731,7 +1217,7 @@ def band_mean(sections):
     return float(np.mean(ideal_group_delay(BAND_HZ, sections))) * 1e9
 
 
-def report(sizing, hand, unit_file):
+def report(sizing, hand, unit_file, trade=()):
     unit = sizing.unit
     hand_gd, hand_pd = worst_error(hand)
     fit_gd, fit_pd = worst_error(sizing.sections)
@@ -744,11 +1230,11 @@ def report(sizing, hand, unit_file):
         print(f"{k:<8} {fr / 1e6:<10.3f} {q:<8.4f} {delay:.3f}")
     print(f"Hand-fit start: {', '.join(f'{fr / 1e6:g} MHz Q {q:g}' for fr, q in hand)}")
     print()
-    print(f"Sizing with the {unit.corner} unit of {unit_file}: gm {unit.gm * 1e6:g} uS, "
-          f"{unit.current * 1e6:g} uA, gout {unit.gout / unit.gm * 100:g} %, F {unit.noise_factor:g}")
+    print(f"Sizing with the {unit.corner} unit of {unit_file} at code {unit.code}: "
+          f"gm {unit.gm * 1e6:g} uS, {unit.current * 1e6:g} uA, gout {unit.gout / unit.gm * 100:g} %, "
+          f"F {unit.noise_factor:g}, cin {unit.cin * 1e15:g} fF, cout {unit.cout * 1e15:g} fF")
     print(f"MIM from the kit's parameters_cap_nom.spice: sw_cap_mim_ca "
-          f"{unit.mim.area_f_per_um2 * 1e15:.3f} fF/um2, sw_cap_mim_dw {unit.mim.edge_um:.3f} um, "
-          f"giving ca (W + dw) (L + dw)")
+          f"{unit.mim.area_f_per_um2 * 1e15:.3f} fF/um2, sw_cap_mim_dw {unit.mim.edge_um:.3f} um")
     print("section  Gab Gba Gq  Gin Gd  Ge  GL  units  K      M      Ca/side (pF)  Cb/side (pF)")
     for k, (counts, (ca, cb)) in enumerate(zip(sizing.counts, sizing.capacitors), 1):
         print(f"{k:<8} {counts.gab:<3} {counts.gba:<3} {counts.gq:<3} {counts.gin:<3} "
@@ -757,12 +1243,49 @@ def report(sizing, hand, unit_file):
               f"{cb.capacitance(unit.mim) * 1e12:.3f}")
         print(f"         Ca: {ca.describe()}")
         print(f"         Cb: {cb.describe()}")
-    worst = max(sizing.noise_nv, key=sizing.noise_nv.get)
-    if sizing.noise_nv[worst] > NOISE_BUDGET_NV:
-        print(f"Input noise is over the {NOISE_BUDGET_NV:g} nV/rtHz budget at {worst}.")
-    if sizing.current_ma > SECTION_CURRENT_BUDGET * 1e3 + 1e-9:
-        print(f"Section units draw more than the {SECTION_CURRENT_BUDGET * 1e3:g} mA budget.")
     print()
+
+    print("Largest unit input over the output, 20 to 30 MHz, and MIM share of the node")
+    print("section  node   swing   MIM share")
+    for (k, node), swing in sizing.swings.items():
+        share = ""
+        if node in ("a", "b"):
+            share = f"{sizing.shares[k - 1][NODES.index(node)]:.2f}"
+        print(f"{k:<8} {node:<6} {swing:<7.2f} {share}")
+    print()
+
+    print("Input-referred noise at 25 MHz, tt (nV/rtHz)")
+    for name, value in sizing.noise_parts.items():
+        print(f"  {name:<18} {value:6.2f}")
+    print()
+
+    print("At each corner, with the trim code that the model's search picks")
+    print("corner   code  gd (ns)          pd-gd (%)       gain (dB)        ripple  swing  "
+          "noise   HD3")
+    for corner, c in sizing.corners.items():
+        print(f"{corner:<8} {c.code:<5} {c.gd_ns[0]:.2f} to {c.gd_ns[1]:<6.2f} "
+              f"{c.pd_error_pct[0]:+.2f} to {c.pd_error_pct[1]:<+6.2f} "
+              f"{c.gain_db[0]:+.2f} to {c.gain_db[1]:<+7.2f} {c.ripple_db:<7.2f} {c.swing:<6.2f} "
+              f"{c.noise_nv:<7.1f} {c.hd3_dbc:.1f}")
+    print()
+
+    if trade:
+        print("Best noise against section current (model, each budget sized alone)")
+        print("units  current (mA)  power (mW)  noise tt  noise ff_hot  misses")
+        for budget, best in trade:
+            if best is None:
+                print(f"{budget:<6} no set")
+                continue
+            others = [m for m in best.misses if not m.startswith(("noise", "MIM share"))]
+            print(f"{best.units:<6} {best.current_ma:<13.2f} {best.power_mw:<11.2f} "
+                  f"{best.noise_nv['tt']:<9.1f} {best.noise_nv['ff_hot']:<13.1f} "
+                  f"{'; '.join(others) or 'none'}")
+        print()
+
+    for miss in sizing.misses:
+        print(f"Misses: {miss}")
+    if sizing.misses:
+        print()
 
     figures = [
         ("hand_fit_gd_error_pct", hand_gd * 100, 4), ("hand_fit_pd_error_pct", hand_pd * 100, 4),
@@ -775,9 +1298,153 @@ def report(sizing, hand, unit_file):
         ("gain_db", sizing.gain_db, 3), ("gain_min_db", sizing.gain_min_db, 3),
         ("gain_max_db", sizing.gain_max_db, 3), ("ripple_db", sizing.ripple_db, 3),
         ("swing_ratio", sizing.swing, 3)]
+    figures += [(f"mim_share_{k}{node}", share, 3) for k, pair in enumerate(sizing.shares, 1)
+                for node, share in zip("ab", pair)]
     figures += [(f"noise_nv_{corner}", value, 2) for corner, value in sizing.noise_nv.items()]
+    figures += [(f"code_{corner}", c.code, 0) for corner, c in sizing.corners.items()]
     figures += [("hd3_dbc", sizing.hd3_dbc, 2), ("units", sizing.units, 0),
-                ("unit_current_ma", sizing.current_ma, 3), ("unit_power_mw", sizing.power_mw, 3)]
+                ("unit_current_ma", sizing.current_ma, 3), ("power_mw", sizing.power_mw, 3)]
+    cli.emit(figures)
+
+
+# calibration against the block bench of the sections
+
+NETLIST_UNIT = re.compile(r"^x(gab|gba|gq|gin|gd|ge|gl)\d+\s.*\bkd_ota\s*$")
+NETLIST_MIM = re.compile(r"^xc([ab])([pn])\d+\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1"
+                         r"\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$")
+NETLIST_WIRE = re.compile(r"^cw([abo])([pn])\s+\S+\s+\S+\s+([0-9.]+)f\s*$")
+
+
+@dataclass
+class Drawn:
+    """A section as its netlist holds it: unit counts, MIM devices a side, wire loads."""
+    counts: Counts
+    mim: dict
+    wire: float
+
+    def section(self, mim, load):
+        capacitance = {node: sum(mim.capacitance(w, l) for w, l in devices)
+                       for node, devices in self.mim.items()}
+        return Section(self.counts, capacitance["a"], capacitance["b"], load, self.wire)
+
+
+def read_section(path):
+    """Unit counts, MIM arrays and wire loads of a generated section netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    counts = dict.fromkeys(GROUPS, 0)
+    devices = {(node, side): [] for node in "ab" for side in "pn"}
+    wires = {}
+    for line in path.read_text().splitlines():
+        if match := NETLIST_UNIT.match(line):
+            counts[match[1]] += 1
+        elif match := NETLIST_MIM.match(line):
+            devices[(match[1], match[2])].append((float(match[3]), float(match[4])))
+        elif match := NETLIST_WIRE.match(line):
+            wires[(match[1], match[2])] = float(match[3]) * 1e-15
+        elif line.startswith(("x", "c")) and not line.startswith("xcmfb_"):
+            raise MeasureError(f"{path}: unread device line '{line}'")
+    if not all(counts.values()):
+        raise MeasureError(f"{path}: a unit group is missing ({counts})")
+    for node in "ab":
+        if sorted(devices[(node, "p")]) != sorted(devices[(node, "n")]) or not devices[(node, "p")]:
+            raise MeasureError(f"{path}: node {node} has no MIM or unequal sides")
+    if len(set(wires.values())) != 1 or len(wires) != 6:
+        raise MeasureError(f"{path}: wire loads {wires} are not one value on all six nets")
+    return Drawn(Counts(**counts), {node: devices[(node, "p")] for node in "ab"},
+                 next(iter(wires.values())))
+
+
+def section_model(index, drawn, unit):
+    """Section `index` (1 to 3) of the drawn chain, loaded by its next stage."""
+    counts = [item.counts for item in drawn]
+    section = drawn[index - 1].section(unit.mim, section_loads(counts, unit)[index - 1])
+    if index == len(drawn):
+        section.load_loss = unit.follower_out_loss
+    return section
+
+
+def own_noise(values, prefix):
+    """Output PSD of the devices under one instance path, from a one-point noise raw file.
+    A device's component terms (name.id, name_thermal, ...) are dropped in favour of its
+    total, and the devices must add up to the total."""
+    names = {name for name in values if name.startswith("onoise") and name != "onoise_spectrum"}
+
+    def component(name):
+        cuts = [k for k, letter in enumerate(name) if letter in "._"]
+        return any(name[:k] in names for k in cuts)
+
+    totals = [name for name in names if not component(name)]
+    summed = sum(values[name]**2 for name in totals)
+    if not math.isclose(summed, values["onoise_spectrum"]**2, rel_tol=0.01):
+        raise MeasureError(f"device terms add to {math.sqrt(summed):.4g} V/rtHz where the total "
+                           f"is {values['onoise_spectrum']:.4g}")
+    own = [name for name in totals if f".{prefix}." in name or name.endswith(f".{prefix}")]
+    if not own:
+        raise MeasureError(f"no noise term under {prefix}")
+    return sum(values[name]**2 for name in own)
+
+
+def calibrate(corner, code, folder):
+    """Model against bench for each section alone: gain at 20, 25 and 30 MHz, group delay,
+    input follower lag, node swings and own noise at 25 MHz. The model is given with the
+    block figures alone (raw) and with the in-situ corrections (calibrated); gm_scale is
+    the gm that would match the bench's band-mean group delay, against the calibrated
+    model."""
+    from kohdelay.noisebreak import read_raw
+
+    models = {"raw": at_code(load_unit(corner, calibrated=False), code),
+              "calibrated": at_code(load_unit(corner), code)}
+    drawn = [read_section(ROOT / "spice" / f"kd_allpass{k}.spice") for k in (1, 2, 3)]
+    figures = []
+    for k in (1, 2, 3):
+        data = read_table(Path(folder) / f"section{k}_ac.txt", 12, 11)
+        frequency = data[:, 0]
+        gain, follower, node_a, node_b = (data[:, 1 + 3 * j] + 1j * data[:, 2 + 3 * j]
+                                          for j in range(4))
+        points = [int(np.argmin(np.abs(frequency - f))) for f in (20e6, 25e6, 30e6)]
+        middle = points[1]
+
+        def group_delay(response):
+            return -np.gradient(np.unwrap(np.angle(response)), 2 * np.pi * frequency)
+
+        bench_gd = group_delay(gain)
+        for point in points:
+            figures.append((f"section{k}_bench_gain_db_{frequency[point] / 1e6:.0f}",
+                            20 * math.log10(abs(gain[point])), 3))
+        figures.append((f"section{k}_bench_gd_ns", bench_gd[middle] * 1e9, 3))
+        figures.append((f"section{k}_bench_follower_deg", math.degrees(np.angle(follower[middle])), 2))
+        figures += [(f"section{k}_bench_swing_a", float(np.max(np.abs(node_a / gain))), 3),
+                    (f"section{k}_bench_swing_b", float(np.max(np.abs(node_b / gain))), 3)]
+        values = read_raw(Path(folder) / f"section{k}_noise.raw")
+        bench_noise = math.sqrt(own_noise(values, f"xsection{k}")) / abs(gain[middle])
+        figures.append((f"section{k}_bench_noise_nv", bench_noise * 1e9, 2))
+
+        for name, unit in models.items():
+            section = section_model(k, drawn, unit)
+            response = section.response(unit, frequency)
+            for point in points:
+                figures.append((f"section{k}_{name}_gain_db_{frequency[point] / 1e6:.0f}",
+                                20 * math.log10(abs(response[point])), 3))
+            figures.append((f"section{k}_{name}_gd_ns", group_delay(response)[middle] * 1e9, 3))
+            load = drawn[k - 1].counts.input_units * unit.cin + WIRE_CHAIN
+            lag = np.angle(unit.follower_in(load, [frequency[middle]])[0])
+            figures.append((f"section{k}_{name}_follower_deg", math.degrees(lag), 2))
+            nodes = np.abs(section.nodes(unit, frequency))
+            figures += [(f"section{k}_{name}_swing_a", float(np.max(nodes[:, 0] / nodes[:, 2])), 3),
+                        (f"section{k}_{name}_swing_b", float(np.max(nodes[:, 1] / nodes[:, 2])), 3)]
+            psd = section_noise(section, unit) / abs(section.response(unit, [NOISE_HZ])[0])**2
+            figures.append((f"section{k}_{name}_noise_nv", math.sqrt(psd) * 1e9, 2))
+
+        unit = models["calibrated"]
+        section = section_model(k, drawn, unit)
+
+        def mismatch(scale):
+            scaled = Unit(**{**unit.__dict__, "gm": unit.gm * scale, "gout": unit.gout * scale})
+            return np.mean(group_delay(section.response(scaled, frequency)) - bench_gd)
+
+        figures.append((f"section{k}_gm_scale", optimize.brentq(mismatch, 0.5, 2.0), 4))
     cli.emit(figures)
 
 
@@ -785,15 +1452,27 @@ def main(argv):
     parser = cli.Parser(prog="python3 -m kohdelay.synth",
                         description="Fit the three allpass sections and size them in kd_ota units.")
     parser.add_argument("--unit", default=str(UNIT_FILE), help="unit figures (TOML)")
+    parser.add_argument("--tradeoff", action="store_true",
+                        help="also size for a range of current budgets")
+    parser.add_argument("--calibrate", metavar="FOLDER",
+                        help="compare the model with a run of bench section_alone in FOLDER")
+    parser.add_argument("--code", type=int, default=CODE, help="trim code of that run")
     args = parser.parse_args(argv)
+
+    if args.calibrate:
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        calibrate(corner, args.code, resolve(args.calibrate))
+        return
 
     sections = fit()
     gd, pd = worst_error(sections)
     if max(gd, pd) >= 5e-4:
         raise MeasureError(f"fit misses 0.05 % from 20 to 30 MHz: group {gd * 100:.4f} %, "
                            f"phase {pd * 100:.4f} %")
-    sizing = size(load_unit("tt", args.unit), sections, **FIRST_CUT)
-    report(sizing, HAND_FIT, args.unit)
+    unit = at_code(load_unit("tt", args.unit), SIZING_CODE)
+    sizing = size(unit, sections)
+    trade = tradeoff(sections, unit) if args.tradeoff else ()
+    report(sizing, HAND_FIT, args.unit, trade)
 
 
 if __name__ == "__main__":

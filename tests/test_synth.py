@@ -13,11 +13,6 @@ from kohdelay.wrdata import MeasureError
 ESTIMATE = Path(__file__).parent / "cases" / "unit_estimate.toml"
 
 
-@pytest.fixture(scope="module")
-def sizing():
-    return synth.size(synth.load_unit("tt", ESTIMATE))
-
-
 # fit
 
 def test_fit_is_flat_in_band():
@@ -52,7 +47,7 @@ def test_ideal_section_is_the_allpass():
     unit = synth.ideal_unit(synth.load_unit())
     counts = synth.Counts(gab=2, gba=1, gq=1, gin=2, gd=5, ge=5, gl=4)
     fr, q = synth.HAND_FIT[0]
-    section = synth.section_for(counts, fr, q, unit, 0.0)
+    section = synth.section_for(counts, fr, q, unit, 0.0, wire=0.0)
     frequency = np.arange(1, 81) * 0.5e6
     expected = 1.25 * allpass(frequency, [(fr, q)])
     assert np.allclose(section.response(unit, frequency), expected, rtol=1e-9)
@@ -65,11 +60,12 @@ def test_losses_and_parasitics_of_a_section():
     unit = synth.load_unit("tt", ESTIMATE)
     counts = synth.Counts(gab=3, gba=1, gq=2, gin=5, gd=5, ge=4, gl=3)
     capacitance, loss = synth.Section(counts, 0.0, 0.0, 1e-13).parasitic(unit)
-    assert capacitance["a"] == pytest.approx(3 * unit.cin + unit.cout + unit.cmfb_c)
+    fixed = unit.cmfb_c + synth.WIRE_NODE
+    assert capacitance["a"] == pytest.approx(3 * unit.cin + unit.cout + fixed)
     assert capacitance["b"] == pytest.approx((1 + 2 + 4) * unit.cin + (3 + 2 + 5) * unit.cout
-                                             + unit.cmfb_c)
+                                             + fixed)
     assert capacitance["o"] == pytest.approx(3 * unit.cin + (5 + 4 + 3) * unit.cout
-                                             + unit.cmfb_c + 1e-13)
+                                             + fixed + 1e-13)
     assert loss["b"] == pytest.approx(10 * unit.gout + unit.cmfb_g)
     assert unit.cmfb_g == pytest.approx(1 / 400e3)
 
@@ -87,7 +83,7 @@ def test_source_alone_gives_its_noise():
 def test_output_node_noise():
     unit = synth.ideal_unit(synth.load_unit())
     counts = synth.Counts(1, 1, 1, 2, 2, 2, 2)
-    section = synth.section_for(counts, *synth.HAND_FIT[0], unit, 0.0)
+    section = synth.section_for(counts, *synth.HAND_FIT[0], unit, 0.0, wire=0.0)
     impedance = section.transimpedance(unit, [25e6])[0]
     assert abs(impedance[2]) == pytest.approx(1 / (2 * unit.gm), rel=1e-9)
 
@@ -133,41 +129,139 @@ def test_unit_file_corners(tmp_path):
         synth.load_unit("tt", path)
     with pytest.raises(MeasureError, match="no such file"):
         synth.load_unit("tt", tmp_path / "none.toml")
+    path.write_text(ESTIMATE.read_text().replace("gm_us = 330", 'gm_us = "fast"', 1))
+    with pytest.raises(MeasureError, match="gm_us is not a number"):
+        synth.load_unit("tt", path)
+    path.write_text(ESTIMATE.read_text().replace("current_ua = 110", "current_ua = -110", 1))
+    with pytest.raises(MeasureError, match="current_ua must be positive"):
+        synth.load_unit("tt", path)
+    path.write_text(ESTIMATE.read_text().replace("[ff_hot]", "[ff_warm]"))
+    with pytest.raises(MeasureError, match="no table"):
+        synth.load_unit("ff_hot", path)
+
+
+# code table and followers
+
+def test_unit_at_its_own_code_is_unchanged():
+    unit = synth.load_unit()
+    same = synth.at_code(unit, synth.CODE)
+    for name in ("gm", "current", "gout", "cin", "cout", "noise_factor"):
+        assert getattr(same, name) == pytest.approx(getattr(unit, name))
+
+
+def test_unit_at_code_0():
+    unit = synth.load_unit()
+    low = synth.at_code(unit, 0)
+    # bench ota at tt: 85.742 uS, 119.14 fF, gout -3.4378 % a side at code 0
+    assert low.gm == pytest.approx(unit.gm * 85.742 / 127.0)
+    assert low.cin == pytest.approx(unit.cin * 119.14 / 134.09)
+    assert low.gout / low.gm * 100 == pytest.approx(unit.gout / unit.gm * 100
+                                                    + (-3.4378 + 0.8124) / 2)
+    assert low.code == 0
+    # between table codes the figures are interpolated
+    assert synth.at_code(unit, 2).gm == pytest.approx((low.gm + synth.at_code(unit, 4).gm) / 2)
+    with pytest.raises(MeasureError, match="outside"):
+        synth.at_code(unit, 32)
+
+
+def test_input_follower_pole_follows_its_load():
+    unit = synth.load_unit(calibrated=False)
+    pole = unit.follower_in_pole
+    at_bench = unit.follower_in(synth.SF_IN_BENCH_LOAD, [pole])[0]
+    assert at_bench == pytest.approx(unit.follower_in_gain / (1 + 1j))
+    calibrated = synth.load_unit()
+    ohms, own = synth.IN_SITU["tt"][3:5]
+    corner = 1 / (2 * math.pi * ohms * (own + 500e-15))
+    assert np.angle(calibrated.follower_in(500e-15, [corner])[0]) == pytest.approx(-math.pi / 4)
+
+
+def test_in_situ_corrections():
+    raw, unit = synth.load_unit("ff_hot", calibrated=False), synth.load_unit("ff_hot")
+    node, shift, scale, *_ = synth.IN_SITU["ff_hot"]
+    assert unit.calibrated and not raw.calibrated
+    assert unit.gm == pytest.approx(raw.gm * scale)
+    assert unit.gout == pytest.approx(raw.gout * scale + shift)
+    assert unit.cmfb_c == pytest.approx(raw.cmfb_c + node)
+    assert unit.cin == raw.cin and unit.noise_factor == raw.noise_factor
+
+
+# screening
+
+def test_screened_sets_agree_with_the_section_model():
+    unit = synth.load_unit()
+    counts = synth.Counts(3, 2, 2, 4, 2, 3, 2)
+    sets = synth.Sets(np.array([list(counts.__dict__.values())]), unit, 400e-15)
+    total_a, total_b = np.array([1.2e-12]), np.array([2.5e-12])
+    section = synth.Section(counts, total_a[0] - sets.parasitic_a[0],
+                            total_b[0] - sets.parasitic_b[0], 400e-15)
+    frequency = synth.BAND_HZ
+    *_, va, vb, vo = sets.solve(total_a, total_b, frequency)
+    nodes = section.nodes(unit, frequency)
+    assert np.allclose(va[0], nodes[:, 0]) and np.allclose(vb[0], nodes[:, 1])
+    assert np.allclose(vo[0], section.response(unit, frequency))
+    phase = np.unwrap(np.angle(section.response(unit, frequency)))
+    assert np.allclose(sets.phase(total_a, total_b, frequency)[0], phase)
+
+
+def test_set_fit_finds_the_ideal_capacitance():
+    unit = synth.ideal_unit(synth.load_unit())
+    fr, q = synth.HAND_FIT[1]
+    counts = np.array([[2, 1, 3, 6, 1, 1, 1]])
+    sets = synth.Sets(counts, unit, 0.0)
+    # lossless, with only the wire loads: the allpass itself
+    sets.parasitic_o[:] = 0.0
+    total_a, total_b, error = synth.fit_sets(sets, fr, q)
+    ideal_a, ideal_b = synth.ideal_capacitance(synth.Counts(*counts[0]), fr, q, unit)
+    assert total_a[0] == pytest.approx(ideal_a, rel=1e-4)
+    assert total_b[0] == pytest.approx(ideal_b, rel=1e-4)
+    assert error[0] < 1e-5
 
 
 # sizing
+
+@pytest.fixture(scope="module")
+def sizing():
+    return synth.size(synth.load_unit("tt", ESTIMATE))
+
 
 def test_sizing_counts(sizing):
     assert len(sizing.counts) == 3
     for counts in sizing.counts:
         assert all(isinstance(value, int) and value >= 1 for value in counts.__dict__.values())
-        assert counts.allpass
-        assert 1.5 <= counts.m <= 2.5
+        assert 2 * counts.gd * counts.gq <= counts.ge * counts.gin <= 4 * counts.gd * counts.gq
+        assert 1 <= counts.m <= 3
     assert sizing.units == sum(counts.total for counts in sizing.counts)
-    assert sizing.current_ma == pytest.approx(sizing.units * 0.110)
-    assert sizing.power_mw == pytest.approx(sizing.current_ma * 1.8)
+    assert sizing.current_ma == pytest.approx(sizing.units * sizing.unit.current * 1e3)
+    assert sizing.power_mw == pytest.approx((sizing.current_ma + 1.1) * 1.8)
 
 
 def test_sizing_swing_and_delay(sizing):
     assert sizing.swing <= synth.SWING_LIMIT
-    assert sizing.gd_error_pct < 0.05
-    assert sizing.pd_error_pct < 0.05
-    assert abs(sizing.gain_db) < 1.0
+    assert sizing.gd_error_pct < 0.5
+    assert sizing.pd_error_pct < 1.0
     assert sizing.ripple_db == pytest.approx(sizing.gain_max_db - sizing.gain_min_db)
+    assert max(sizing.swings.values()) == sizing.swing
+    for figures in sizing.corners.values():
+        assert figures.code in synth.CODES
+        assert figures.delay_pct < synth.DELAY_PCT
 
 
 def test_sizing_capacitors(sizing):
     mim = sizing.unit.mim
+    least = synth.least_mim(mim)
     for section, (ca, cb) in zip(sizing.chain.sections, sizing.capacitors):
         for array, value in ((ca, section.mim_a), (cb, section.mim_b)):
             assert array.width_um == array.length_um == synth.MIM_UNIT_UM
             assert array.capacitance(mim) == pytest.approx(value)
+            assert value >= least * (1 - 1e-3)
 
 
 def test_sizing_noise_by_corner(sizing):
     assert set(sizing.noise_nv) == set(synth.CORNERS)
-    # the trim lowers gm with the MIM at ff_hot, and it is hot
     assert sizing.noise_nv["ff_hot"] > sizing.noise_nv["tt"] > sizing.noise_nv["ss_cold"]
+    parts = sizing.noise_parts
+    assert math.sqrt(sum(value**2 for value in parts.values())) == pytest.approx(
+        sizing.noise_nv["tt"], rel=1e-6)
 
 
 def test_command():
@@ -177,7 +271,92 @@ def test_command():
     assert found["fit_gd_error_pct"][0] < 0.05
     assert found["fit_band_mean_ns"] == [pytest.approx(25.0, abs=1e-3)]
     for name in ("gd_error_pct", "pd_error_pct", "gain_db", "ripple_db", "noise_nv_tt",
-                 "noise_nv_ff_hot", "hd3_dbc", "unit_current_ma", "unit_power_mw"):
+                 "noise_nv_ff_hot", "hd3_dbc", "unit_current_ma", "power_mw", "mim_share_2b",
+                 "code_ff_hot"):
         assert len(found[name]) == 1
     for line in run.stdout.splitlines():
         assert " = " not in line or re.fullmatch(r"\w+ = -?\d+(\.\d+)?", line), line
+
+
+# calibration against the section bench
+
+def test_generated_section_reads_back(sizing, tmp_path):
+    from kohdelay import sections
+    for index in (1, 2, 3):
+        path = tmp_path / f"kd_allpass{index}.spice"
+        path.write_text(sections.section_text(index, sizing))
+        drawn = synth.read_section(path)
+        assert drawn.counts == sizing.counts[index - 1]
+        assert drawn.wire == pytest.approx(synth.WIRE_NODE)
+        built = drawn.section(sizing.unit.mim, 0.0)
+        section = sizing.chain.sections[index - 1]
+        assert built.mim_a == pytest.approx(section.mim_a, rel=1e-9)
+        assert built.mim_b == pytest.approx(section.mim_b, rel=1e-9)
+
+
+def test_garbled_section_fails(sizing, tmp_path):
+    from kohdelay import sections
+    text = sections.section_text(1, sizing)
+    path = tmp_path / "kd_allpass1.spice"
+    for broken, reason in ((re.sub(r"(?m)^xgq\d+ .*\n", "", text), "missing"),
+                           (re.sub(r"(?m)^xcan\d+ .*\n", "", text), "unequal"),
+                           (text.replace("cwbn bn vss 10f", "cwbn bn vss 12f"), "wire"),
+                           (text.replace(".ends", "xstray bp vss rfoo\n.ends"), "unread")):
+        path.write_text(broken)
+        with pytest.raises(MeasureError, match=reason):
+            synth.read_section(path)
+    with pytest.raises(MeasureError, match="no such file"):
+        synth.read_section(tmp_path / "none.spice")
+
+
+def test_own_noise_of_one_section():
+    values = {"onoise_spectrum": 5.0, "onoise.m.xsection2.xgq0.xmlp.msky130_fd_pr__nfet_01v8": 3.0,
+              "onoise_r.xsection2.xcmfb_b.xrsp.rmain": 0.0,
+              "onoise_r.xsection2.xcmfb_b.xrsp.rmain_thermal": 0.0,
+              "onoise.m.xfollower2.xmfp.msky130_fd_pr__nfet_01v8_lvt": 4.0,
+              "onoise.m.xfollower2.xmfp.msky130_fd_pr__nfet_01v8_lvt.id": 4.0}
+    assert synth.own_noise(values, "xsection2") == pytest.approx(9.0)
+    values["onoise_spectrum"] = 6.0
+    with pytest.raises(MeasureError, match="add to"):
+        synth.own_noise(values, "xsection2")
+    values["onoise_spectrum"] = 5.0
+    with pytest.raises(MeasureError, match="no noise term"):
+        synth.own_noise(values, "xsection3")
+
+
+def test_calibration_against_its_own_model(tmp_path, monkeypatch):
+    """Bench files written from the model itself must give a gm scale of 1 and equal
+    figures."""
+    from test_noisebreak import write_raw
+    unit = synth.at_code(synth.load_unit(), synth.CODE)
+    drawn = [synth.read_section(synth.ROOT / "spice" / f"kd_allpass{k}.spice") for k in (1, 2, 3)]
+    frequency = np.linspace(20e6, 30e6, 21)
+    for k in (1, 2, 3):
+        section = synth.section_model(k, drawn, unit)
+        gain = section.response(unit, frequency)
+        nodes = section.nodes(unit, frequency)
+        load = (drawn[k - 1].counts.gin + drawn[k - 1].counts.gd) * unit.cin + synth.WIRE_CHAIN
+        follower = unit.follower_in(load, frequency)
+        rows = [" ".join(f"{f:.12e} {v.real:.12e} {v.imag:.12e}" for v in (g, fo, a, b))
+                for f, g, fo, a, b in zip(frequency, gain, follower, nodes[:, 0], nodes[:, 1])]
+        (tmp_path / f"section{k}_ac.txt").write_text("\n".join(rows) + "\n")
+        own = math.sqrt(synth.section_noise(section, unit))
+        write_raw(tmp_path / f"section{k}_noise.raw",
+                  {"onoise_spectrum": math.hypot(own, 1e-8),
+                   f"onoise.m.xsection{k}.xgq0.xmlp.msky130_fd_pr__nfet_01v8": own,
+                   f"onoise.m.xfollower{k}.xmfp.msky130_fd_pr__nfet_01v8_lvt": 1e-8})
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    run = run_module("kohdelay.synth", "--calibrate", tmp_path)
+    assert run.returncode == 0, run.stderr
+    found = figures(run.stdout)
+    for k in (1, 2, 3):
+        assert found[f"section{k}_gm_scale"] == [pytest.approx(1.0, abs=2e-4)]
+        for f in (20, 25, 30):
+            assert found[f"section{k}_bench_gain_db_{f}"] == [
+                pytest.approx(found[f"section{k}_calibrated_gain_db_{f}"][0], abs=2e-3)]
+        assert found[f"section{k}_bench_noise_nv"] == [
+            pytest.approx(found[f"section{k}_calibrated_noise_nv"][0], rel=1e-3)]
+        assert found[f"section{k}_bench_swing_b"] == [
+            pytest.approx(found[f"section{k}_calibrated_swing_b"][0], rel=1e-3)]
+        assert found[f"section{k}_bench_follower_deg"] == [
+            pytest.approx(found[f"section{k}_calibrated_follower_deg"][0], abs=0.01)]

@@ -20,6 +20,9 @@ T {vcm_core} -55 14.0 0 0 0.2 0.2 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=vcmfb dir=out}
 L 4 60 -20.0 80 -20.0 {}
 T {vcmfb} 55 -26.0 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vbl dir=out}
+L 4 60 0.0 80 0.0 {}
+T {vbl} 55 -6.0 0 1 0.2 0.2 {}
 B 5 -42.5 -62.5 -37.5 -57.5 {name=tl0 dir=in}
 L 4 -40 -60.0 -40 -40.0 {}
 T {tl0} -38 -36.0 1 0 0.15 0.15 {}
