@@ -59,8 +59,9 @@ plainly where that run does not exist yet.
      - serious
      - 0.17 ns budgeted for the units and 0.12 ns for the bias, with large core
        and mirror devices.
-     - Rows mismatch_yield and mismatch_sigma. The bias-only mismatch run is not
-       built yet and stands in the pending list.
+     - Rows mismatch_yield and mismatch_sigma, and make bias-mismatch (the kit's
+       mismatch_factor silenced in every block but kd_bias). Its 100-sample result
+       on the current chain is not recorded yet and stands in the pending list.
    * - R6
      - A stale trim table failed nothing, so after a resize every figure would
        come from a code the search did not pick.
@@ -102,7 +103,8 @@ plainly where that run does not exist yet.
      - minor
      - Crossings are ss at 85 C, ff at 85 C and 1.62 V, and passives against
        transistors both ways.
-     - make crossings, not built yet and in the pending list.
+     - make crossings, with results in doc/crossings.md. The trim range does not
+       cover ss with low passives and stands in the pending list.
    * - S1
      - No run puts the extracted section into the cascade. If layout adds 10 %
        to the capacitance of nodes a and b, section 1 falls from 69.7 to
@@ -110,7 +112,74 @@ plainly where that run does not exist yet.
        DRC, LVS and the section's own bench still pass, and the trim table is
        searched on the schematic chain alone.
      - serious
-     - The kd_allpass1 configuration will run the whole cascade with the
-       extracted section against the kohdelay limits at every corner, with trim
-       codes searched on that netlist.
-     - Not built yet (no layout exists); stands in the pending list.
+     - The extracted section is to replace its schematic in every kohdelay row,
+       with trim codes searched on that netlist.
+     - kd_allpass1 is drawn and its own configuration runs the extracted section
+       (row section_delay). The case held: the drawn wiring is about ten times
+       the estimate and the section's delay at 25 MHz is 4.08 ns extracted
+       against 2.31 ns on the schematic at tt. The extracted chain stands in the
+       pending list until section 1 is sized on extracted loads.
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut of the whole chain was read as a designer would at a review, with one short
+run on an unmodified copy where a claim needed a simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The common-mode loops oscillated and the old cmfb bench could not see it,
+       because it measured the outer loop with the inner buffered-Miller loop
+       closed. Node a of section 1 held a 66 MHz limit cycle at ss_cold.
+     - serious
+     - kd_cmfb rebuilt so that each node is the dominant pole: a replica makes
+       vbl for three quarters of the load current, and the amplifier drives a
+       diode at vcmfb for the rest. No Miller capacitor.
+     - Bench cmfb (Tian's probe at vcmfb, every crossing judged, nine loops at
+       codes 0 and 31, checked against ideal loops in pytest); row kick_settling
+       from bench kick at every corner.
+   * - D2
+     - Every ss_cold figure of the first cut was taken on an oscillating chain,
+       and the note blamed tail headroom.
+     - serious
+     - Every ss_cold figure taken again on the stable chain; the note corrected.
+     - Row kick_settling at ss_cold; bench hd3 now gives a figure at every corner.
+   * - D3
+     - Noise was 62.4 nV/rtHz at tt and 88.4 at ff_hot, with kd_ota at 1.08 mS/mA
+       and F = 3.09.
+     - serious
+     - kd_ota redesigned (F = 2.18, 1.17 mS/mA at -45 dBc) and the sections
+       sized on a synthesis calibrated in situ. The row stays out of reach with
+       this unit after three sizings (83.1 nV/rtHz at ff_hot).
+     - make noise-breakdown; rows input_noise and power; doc/notes.md.
+   * - D4
+     - HD3 was -31 dBc because unit inputs saw up to 3.1 times the output swing.
+     - serious
+     - Sections sized for at most 1.35 times the output swing on every unit input.
+       HD3 is -38.8 dBc at tt but -33.0 dBc at ss_cold, where the constant-gm bias
+       starves the units.
+     - make fit prints each node's swing; row hd3.
+   * - D5
+     - Node b of sections 1 and 3 was set by gate capacitance.
+     - serious
+     - None yet. Each Gq unit brings more capacitance than node b may hold, so
+       two thirds MIM needs a unit with about three times less input
+       capacitance or shared pairs.
+     - make fit prints each node's MIM share; rows gain_ripple and the extracted
+       chain in the pending list.
+   * - D6
+     - The start-up bench loaded kd_bias with 35 units where the chain had 39,
+       and the follower-bias loop had no stability figure.
+     - minor
+     - The start-up bench now ramps the whole chain, and the loop is broken at
+       the gate that every path crosses.
+     - Rows bias_startup and bias_loop_margin at every corner.
+

@@ -1,8 +1,8 @@
 # kohdelay datasheet
 
-Kohdelay delays a differential baseband signal by 25 ns with flat group delay and equal phase delay from 20 to 30 MHz. It is a cascade of three second-order gm-C allpass sections between an NMOS input follower and a PMOS output follower, with a constant-gm bias and a 5-bit trim that moves every transconductance together.
+Kohdelay delays a differential baseband signal by 25 ns with flat group delay and equal phase delay from 20 to 30 MHz. It is a cascade of three second-order gm-C allpass sections between an NMOS input follower and a PMOS output follower, with a constant-gm bias and a 5-bit trim that moves every transconductance together. Each node of a section has its own common-mode loop, in which the node itself is the dominant pole.
 
-Every figure here comes from the schematic netlist: xschem leaf cells and SPICE sections, with estimated wire loads and junction areas, at the trim code of the committed table. No layout has been drawn yet, so there are no extracted figures and no model figures.
+Every figure in the results table comes from the schematic netlist: xschem leaf cells and SPICE sections, with estimated wire loads and junction areas, at the trim code of the committed table. Section 1 is drawn and extracted, but its extracted netlist runs only in its own configuration so far (see Layout). There are no model figures yet.
 
 ## Operating conditions
 
@@ -22,12 +22,26 @@ The README's results table lists each row with its limit, its figure at each cor
 
 ![Group delay, phase delay and gain](ac_tt.png)
 
-The plot is bench ac at tt with code 19 on the schematic, drawn by `python3 -m kohdelay.plot` from that run's ac.txt. The shaded bands are the limits of the group delay and gain rows, and the light column is the 20 to 30 MHz band.
+The plot is bench ac at tt with code 19 on the first cut's schematic, drawn by `python3 -m kohdelay.plot` from that run's ac.txt. It has not been drawn again for the current chain. The shaded bands are the limits of the group delay and gain rows, and the light column is the 20 to 30 MHz band.
+
+## Layout
+
+![kd_allpass1](kd_allpass1_layout.png)
+
+kd_allpass1 is drawn by layout/kd_allpass1.tcl in Magic from its schematic netlists: 18 kd_ota units, three kd_cmfb and interleaved MIM arrays with dummies, 0.886 mm2 in all. It has no DRC error in the kit's KLayout deck or in Magic, and it matches its schematic (1870 devices, signoff/kd_allpass1.toml). The extraction holds 33.6 pF of wiring, most of it on the supplies, and about ten times the schematic's estimate on the signal nodes. The section's delay at 25 MHz, between its input followers and section 2, is:
+
+| Corner | Extracted | Schematic |
+|---|---|---|
+| tt | 4.08 ns | 2.31 ns |
+| ss_cold | 3.90 ns | 2.18 ns |
+| ff_hot | 4.23 ns | 2.37 ns |
+
+These come from bench section_delay of signoff/kd_allpass1.toml at the first table's codes (19, 27 and 11).
 
 ## Trim
 
-The trim search (bench trim) picks the code whose band-mean group delay from 20 to 30 MHz lies closest to 25.0 ns, with ties going to the lower code. On the schematic it found 19 at tt, 27 at ss_cold and 11 at ff_hot. One code step changes every Gm by one part in 30 + code, about 2 % near typical.
+The trim search (bench trim) picks the code whose band-mean group delay from 20 to 30 MHz lies closest to 25.0 ns, with ties going to the lower code. On the schematic it finds 7 at tt, 13 at ss_cold and 3 at ff_hot. One code step changes every Gm by one part in 30 + code, about 2 % near typical.
 
 ## Known limits of this cut
 
-Gain, ripple, HD3, noise and power miss their limits, as listed in signoff/pending with their reasons. doc/notes.md explains where each comes from.
+Gain at ff_hot, ripple at tt and ss_cold, HD3 at ss_cold and ff_hot, noise and power miss their limits, as listed in signoff/pending with their figures. The noise row is out of reach with this unit after three sizings. doc/notes.md explains where each comes from.
