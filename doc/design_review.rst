@@ -116,8 +116,8 @@ plainly where that run does not exist yet.
        with trim codes searched on that netlist.
      - kd_allpass1 is drawn and its own configuration runs the extracted section
        (row section_delay). The case held: the drawn wiring is about ten times
-       the estimate and the section's delay at 25 MHz is 4.08 ns extracted
-       against 2.31 ns on the schematic at tt. The extracted chain stands in the
+       the estimate and the section's delay at 25 MHz is 5.36 ns extracted
+       against 2.80 ns on the schematic at tt. The extracted chain stands in the
        pending list until section 1 is sized on extracted loads.
 
 Review of the first transistor cut

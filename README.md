@@ -59,7 +59,7 @@ Each figure below comes from the schematic netlist (xschem cells, SPICE sections
 
 With mismatch, 100 fixed-seed samples at ss_cold with code 13 in every sample all kept the group delay within the window, and the sigma of the band-mean delay was 0.124 ns (bench mismatch, schematic; limits 95 % and 0.25 ns). The stretch rows are printed and gate nothing: HD3 against -45 dBc misses at every corner, and the group delay from 20 to 40 MHz reaches 26.55 ns at tt.
 
-The drawn kd_allpass1 (0.886 mm2, 1870 devices) is DRC-clean in the kit's KLayout deck and in Magic and matches its schematic. Its wiring is about ten times the schematic's estimate, so its delay at 25 MHz is 4.08 ns extracted against 2.31 ns on the schematic at tt (bench section_delay of signoff/kd_allpass1.toml). That row and the extracted chain stay pending until section 1 is sized on extracted loads. The Verilog-A model is not built yet.
+The drawn kd_allpass1 (0.886 mm2, 1870 devices) is DRC-clean in the kit's KLayout deck and in Magic and matches its schematic. Its wiring is about ten times the schematic's estimate, so its delay at 25 MHz is 5.36 ns extracted against 2.80 ns on the schematic at tt (bench section_delay of signoff/kd_allpass1.toml). That row and the extracted chain stay pending until section 1 is sized on extracted loads. The Verilog-A model is not built yet.
 
 ## Running it
 

@@ -32,11 +32,11 @@ kd_allpass1 is drawn by layout/kd_allpass1.tcl in Magic from its schematic netli
 
 | Corner | Extracted | Schematic |
 |---|---|---|
-| tt | 4.08 ns | 2.31 ns |
-| ss_cold | 3.90 ns | 2.18 ns |
-| ff_hot | 4.23 ns | 2.37 ns |
+| tt | 5.36 ns | 2.80 ns |
+| ss_cold | 5.12 ns | 2.66 ns |
+| ff_hot | 5.32 ns | 2.79 ns |
 
-These come from bench section_delay of signoff/kd_allpass1.toml at the first table's codes (19, 27 and 11).
+These come from bench section_delay of signoff/kd_allpass1.toml at the table's codes (7, 13 and 3), extracted and with `--schematic`.
 
 ## Trim
 

@@ -84,7 +84,7 @@ Bench noise_breakdown (make noise-breakdown) splits the input-referred noise at 
 
 ## Layout of kd_allpass1
 
-**Wiring ten times the estimate.** The drawn section carries 625, 1289 and 1020 fF of wiring a side on nodes a, b and the output, where the schematic estimates about 10 fF a node and 8 to 12 fF a unit pin. About 90 % of it is inside the 340 um long units (80 fF on each input, 97 fF on each output). Its delay at 25 MHz is 4.08 ns extracted against 2.31 ns on the schematic (bench section_delay, tt). The sizing has to take the extracted loads in before the extracted section can replace the schematic in the chain.
+**Wiring ten times the estimate.** The drawn section carries 625, 1289 and 1020 fF of wiring a side on nodes a, b and the output, where the schematic estimates about 10 fF a node and 8 to 12 fF a unit pin. About 90 % of it is inside the 340 um long units (80 fF on each input, 97 fF on each output). Its delay at 25 MHz is 5.36 ns extracted against 2.80 ns on the schematic (bench section_delay, tt, code 7). The sizing has to take the extracted loads in before the extracted section can replace the schematic in the chain.
 
 **A second GDS loses the resistor layer.** A second GDS written in one Magic session lacks RPM (86/20), so every poly resistor extracted as res_generic_po. The script writes one GDS.
 
