@@ -27,7 +27,7 @@ sections:
 	$(PYTHON) -m kohdelay.sections
 
 # trim search at every corner, then the table that every deck includes
-trim: netlists
+trim: netlists extract
 	@codes=""; for corner in $(CORNERS); do \
 		code=$$(signoff sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner \
 			| sed -n 's/^trim [a-z_]*: code=\([0-9]*\),.*/\1/p'); \
@@ -36,17 +36,18 @@ trim: netlists
 	done; $(PYTHON) -m kohdelay.trim write $$codes
 
 # block benches, each at every corner, logs in build/blocks
+# On --schematic, kd_allpass1 is its LVS netlist, which has no estimated wire loads.
 BLOCK_BENCHES := ota cmfb_loop bias sf_in sf_out section section_alone
 blocks: netlists
 	@mkdir -p build/blocks
 	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench.$$corner \
+		signoff sim $(CONFIG) $$bench --corner $$corner --schematic --out build/blocks/$$bench.$$corner \
 			> build/blocks/$$bench.$$corner.log 2>&1 || exit 1; \
 		head -n 1 build/blocks/$$bench.$$corner.log; \
 	done; done
 
 # noise of every block and section node, referred to the input, at tt and ff_hot
-noise-breakdown: netlists
+noise-breakdown: netlists extract
 	@mkdir -p build/noise
 	@for corner in tt ff_hot; do \
 		signoff sim $(CONFIG) noise_breakdown --corner $$corner --out build/noise/$$corner \
@@ -56,7 +57,7 @@ noise-breakdown: netlists
 	done
 
 # 100 ss_cold samples with mismatch in kd_bias alone, outside CI
-bias-mismatch: netlists
+bias-mismatch: netlists extract
 	@rm -rf build/bias_mismatch
 	signoff sim benches/bias_mismatch.toml mismatch --corner ss_cold --samples 100 \
 		--out build/bias_mismatch > build/bias_mismatch.log 2>&1 \
@@ -89,7 +90,7 @@ clean:
 
 # layout
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot extract
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -113,8 +114,16 @@ layout: build/lvs/kd_allpass1.spice
 		|| { tail -n 20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/kd_allpass1.gds || { echo "no build/layout/kd_allpass1.gds"; exit 1; }
 
+# Every kohdelay run simulates signoff's own extraction of the section with its parallel
+# fingers merged, which runs an ac of the chain in 22 s against 150 s.
+extract: layout
+	@mkdir -p build/extracted
+	signoff extract signoff/kd_allpass1.toml kd_allpass1 > build/extracted/extract.log 2>&1 \
+		|| { tail -n 20 build/extracted/extract.log; exit 1; }
+	$(PYTHON) -m kohdelay.merge build/extracted/kd_allpass1.spice build/extracted/kd_allpass1.merged.spice
+
 layout-plot: layout
 	$(PYTHON) layout/kd_plot.py build/layout/kd_allpass1.gds doc/kd_allpass1_layout.png --width 1200
 
-# the drawn section is judged from what make layout writes
-signoff: layout
+# the drawn section is judged from what make layout and make extract write
+signoff: layout extract

@@ -60,8 +60,10 @@ plainly where that run does not exist yet.
      - 0.17 ns budgeted for the units and 0.12 ns for the bias, with large core
        and mirror devices.
      - Rows mismatch_yield and mismatch_sigma, and make bias-mismatch (the kit's
-       mismatch_factor silenced in every block but kd_bias). Its 100-sample result
-       on the current chain is not recorded yet and stands in the pending list.
+       mismatch_factor silenced in every block but kd_bias). On 100 ss_cold
+       samples at code 17 with the extracted section 1, kd_bias alone gives a
+       delay sigma of 0.124 ns, just over the 0.12 ns budgeted for it, and every
+       sample stays within the window (24.74 to 25.42 ns band mean).
    * - R6
      - A stale trim table failed nothing, so after a resize every figure would
        come from a code the search did not pick.
@@ -114,11 +116,12 @@ plainly where that run does not exist yet.
      - serious
      - The extracted section is to replace its schematic in every kohdelay row,
        with trim codes searched on that netlist.
-     - kd_allpass1 is drawn and its own configuration runs the extracted section
-       (row section_delay). The case held: the drawn wiring is about ten times
-       the estimate and the section's delay at 25 MHz is 5.36 ns extracted
-       against 2.80 ns on the schematic at tt. The extracted chain stands in the
-       pending list until section 1 is sized on extracted loads.
+     - Every kohdelay row runs the extracted section 1 (its parallel fingers
+       merged, make extract), and the trim table comes from that netlist. The
+       case held: the drawn wiring is about ten times the estimate, the
+       section's own delay at 25 MHz is about 5.3 ns against 2.80 ns on the
+       schematic (row section_delay, pending), and the codes moved from 7, 13
+       and 3 to 12, 17 and 7. The chain's delay rows are met on that netlist.
 
 Review of the first transistor cut
 ----------------------------------
@@ -145,7 +148,10 @@ run on an unmodified copy where a claim needed a simulation.
        diode at vcmfb for the rest. No Miller capacitor.
      - Bench cmfb (Tian's probe at vcmfb, every crossing judged, nine loops at
        codes 0 and 31, checked against ideal loops in pytest); row kick_settling
-       from bench kick at every corner.
+       from bench kick at every corner. The planted fault
+       cmfb_integrator_cap_on_vcmfb (the 2 pF integrator capacitor labelled onto
+       vcmfb) takes the worst margin to -16 deg and the kick ripple to 75 mV (benches
+       cmfb and kick, tt, schematic chain), and the cmfb row catches it.
    * - D2
      - Every ss_cold figure of the first cut was taken on an oscillating chain,
        and the note blamed tail headroom.

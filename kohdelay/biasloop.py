@@ -1,13 +1,11 @@
 """Loop gain of kd_bias's Vgs/R follower-bias loop, by Tian's probe at the MV2 gate."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from kohdelay import cli, loopgain
-from kohdelay.trim import FAILURE, SPICEINIT, environment
+from kohdelay.runner import bench, environment, ngspice
 from kohdelay.wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,26 +78,13 @@ def probe_copy(netlist_text):
 
 def run_bench(args):
     corner = environment("SIGNOFF_CORNER")
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-
+    folder, header, netlist = bench(ROOT)
     for name in ("loop_v.txt", "loop_i.txt"):
         (folder / name).unlink(missing_ok=True)
     (folder / "biasloop.sp").write_text(DECK.format(
         corner=corner, header=header, netlist=netlist, sweep=loopgain.SWEEP, net=BREAK_NET,
         probe=probe_copy(netlist.read_text())))
-    run = subprocess.run(["ngspice", "-b", "biasloop.sp"], cwd=folder, capture_output=True,
-                         text=True)
-    log = run.stdout + run.stderr
-    (folder / "biasloop.log").write_text(log)
-    failed = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if run.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {run.returncode}"
-        raise MeasureError(f"ngspice failed ({reason}), see biasloop.log")
+    ngspice(folder, "biasloop")
 
     _, _, found = loopgain.measure(folder / "loop_v.txt", folder / "loop_i.txt")
     listed = ", ".join(f"{f / 1e6:.3g} MHz at {pm:.1f} deg" for f, pm in found)

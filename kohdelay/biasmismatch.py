@@ -1,12 +1,10 @@
 """Delay of the chain with mismatch in kd_bias alone, one signoff sample a run."""
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 from kohdelay import acdelay, cli
-from kohdelay.trim import FAILURE, SPICEINIT, environment
+from kohdelay.runner import bench, ngspice, subcircuits
 from kohdelay.wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,43 +51,34 @@ def silence(text, keep=KEEP):
     return "\n".join(lines) + "\n"
 
 
-def chain_text():
-    """The chain bench with its section includes replaced by silenced copies."""
+def chain_text(defined=frozenset()):
+    """The chain bench with its section includes replaced by silenced copies, and dropped
+    for a section that the cell netlist defines."""
     text = (ROOT / "benches" / "chain.spice").read_text()
     for level in SECTIONS:
         line = f".include {level}"
         if text.count(line) != 1:
             raise MeasureError(f"the chain bench does not include {level} once")
-        text = text.replace(line, silence((ROOT / level).read_text()))
+        if Path(level).stem in defined:
+            text = text.replace(line, f"* {Path(level).stem} comes from the cell netlist")
+        else:
+            text = text.replace(line, silence((ROOT / level).read_text()))
     return text
 
 
 def main(argv):
     parser = cli.Parser(prog="python3 -m kohdelay.biasmismatch", description=__doc__)
     parser.parse_args(argv)
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-
+    folder, header, netlist = bench(ROOT)
     text = netlist.read_text()
     if not re.search(rf"^\.subckt\s+{KEEP}\s", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"no {KEEP} in the cell netlist")
     (folder / "cells_silenced.spice").write_text(silence(text))
     (folder / "ac.txt").unlink(missing_ok=True)
     (folder / "bias_mismatch.sp").write_text(DECK.format(
-        header=header, netlist=folder / "cells_silenced.spice", chain=chain_text()))
-
-    run = subprocess.run(["ngspice", "-b", "bias_mismatch.sp"], cwd=folder,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "bias_mismatch.log").write_text(log)
-    failed = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if run.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {run.returncode}"
-        raise MeasureError(f"ngspice failed ({reason}), see bias_mismatch.log")
+        header=header, netlist=folder / "cells_silenced.spice",
+        chain=chain_text(subcircuits(text))))
+    ngspice(folder, "bias_mismatch")
     acdelay.main(["--mismatch", str(folder / "ac.txt")])
 
 

@@ -1,16 +1,15 @@
 """Common-mode loop gain of every section node, by Tian's probe at the node's vcmfb net."""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from kohdelay import cli
-from kohdelay.trim import FAILURE, SPICEINIT, environment
+from kohdelay import runner
+from kohdelay.runner import environment
 from kohdelay.wrdata import MeasureError, read_table, resolve
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,6 +124,11 @@ def measure(voltage_path, current_path):
 
 # probe copies of the sections
 
+# silent until a run alters them
+PROBES = ["* loop-gain probes"] + [
+    line for node in NODES for line in (f"vprobe_{node} vcmfb_{node}_units vcmfb_{node} dc 0 ac 0",
+                                        f"iprobe_{node} 0 vcmfb_{node}_units dc 0 ac 0")]
+
 def probe_copy(text, section):
     """A section netlist with a Tian probe between each kd_cmfb and the units it drives.
 
@@ -161,28 +165,54 @@ def probe_copy(text, section):
             raise MeasureError(f"{name}: node {node} has {units[node]} units and "
                                f"{loops[node]} kd_cmfb, expected units and one kd_cmfb")
 
-    probes = ["", "* loop-gain probes"]
-    for node in NODES:
-        probes += [f"vprobe_{node} vcmfb_{node}_units vcmfb_{node} dc 0 ac 0",
-                   f"iprobe_{node} 0 vcmfb_{node}_units dc 0 ac 0"]
     end = ends[0] + len(copy) - len(lines)
-    copy[end:end] = probes
+    copy[end:end] = ["", *PROBES]
     return "\n".join(copy) + "\n", units
 
 
-def chain_with_probes(chain, copies):
-    """The chain deck text with each section include pointing at its probe copy."""
-    text = chain
-    for section, path in copies.items():
-        line = f".include spice/kd_allpass{section}.spice"
-        if text.count(line) != 1:
-            raise MeasureError(f"the chain deck does not include spice/kd_allpass{section}.spice "
-                               "once")
-        text = text.replace(line, f'.include "{path}"')
-    line = ".include spice/kohdelay.spice"
-    if text.count(line) != 1:
-        raise MeasureError("the chain deck does not include spice/kohdelay.spice once")
-    return text.replace(line, f'.include "{ROOT / "spice" / "kohdelay.spice"}"')
+NODE_NETS = {"a": ("ap", "an"), "b": ("bp", "bn"), "o": ("outp", "outn")}
+MOS = re.compile(r"sky130_fd_pr__[np]fet_", re.IGNORECASE)
+
+
+def flat_probe_copy(text, section):
+    """An extracted (flat) section with a Tian probe between each kd_cmfb and the units.
+
+    A unit's CM control device is the transistor whose gate is on vcmfb_X and whose drain
+    or source is on node X. Those gates move to vcmfb_X_units, and every other device and
+    the wiring of vcmfb_X stay on the kd_cmfb side.
+    """
+    name = f"kd_allpass{section}"
+    lines = text.splitlines()
+    if not lines or not re.match(rf"\.subckt\s+{name}\s", lines[0] + " ", re.IGNORECASE):
+        raise MeasureError(f"no subcircuit {name} in its netlist")
+    if not lines[-1].strip().lower().startswith(".ends"):
+        raise MeasureError(f"{name}: expected its .ends last")
+
+    moved = dict.fromkeys(NODES, 0)
+    kept = dict.fromkeys(NODES, 0)
+
+    def rewired(line):
+        fields = line.split()
+        if not (fields and fields[0].upper().startswith("X") and MOS.search(line)):
+            return line
+        drain, gate, source = fields[1:4]
+        node = next((n for n in NODES if gate == f"vcmfb_{n}"), None)
+        if node is None:
+            return line
+        if drain not in NODE_NETS[node] and source not in NODE_NETS[node]:
+            kept[node] += 1
+            return line
+        moved[node] += 1
+        return " ".join([*fields[:2], f"vcmfb_{node}_units", *fields[3:]])
+
+    copy = [rewired(line) for line in lines]
+    for node in NODES:
+        if moved[node] == 0 or kept[node] == 0:
+            raise MeasureError(f"{name}: node {node} has {moved[node]} unit gates and "
+                               f"{kept[node]} kd_cmfb gates on vcmfb_{node}, expected both")
+
+    copy[-1:-1] = PROBES
+    return "\n".join(copy) + "\n", moved
 
 
 DECK = """* kohdelay common-mode loop gain at {corner}, code {code}
@@ -211,9 +241,6 @@ destroy all
 alter {kind}.xdut.xsection{section}.{kind}probe_{node} acmag = 0
 """
 
-NODE_NETS = {"a": ("ap", "an"), "b": ("bp", "bn"), "o": ("outp", "outn")}
-
-
 def node_voltage(section, node):
     """CM voltage of a node, named from the chain's top: a section's output is s1p/s1n."""
     if node == "o":
@@ -222,7 +249,7 @@ def node_voltage(section, node):
     return f"(v(xdut.xsection{section}.{positive}) + v(xdut.xsection{section}.{negative}))/2"
 
 
-def deck(corner, code, header, netlist, copies, chain):
+def deck(corner, code, header, netlist, chain):
     keys = [(section, node) for section in SECTIONS for node in NODES]
     operating_point = "".join(
         f"let cm_{s}{n} = 1000*{node_voltage(s, n)}\necho \"cm_mv {s}{n} $&cm_{s}{n}\"\n"
@@ -232,7 +259,7 @@ def deck(corner, code, header, netlist, copies, chain):
                    result=result_name(code, s, n, kind))
         for s, n in keys for kind in ("v", "i"))
     return DECK.format(corner=corner, code=code, header=header, netlist=netlist,
-                       chain=chain_with_probes(chain, copies),
+                       chain=chain,
                        operating_point=operating_point, runs=runs)
 
 
@@ -252,29 +279,33 @@ def operating_point(log):
         raise MeasureError("garbled operating point line in the log") from None
 
 
-def simulate(folder, corner, code, header, netlist, chain, sections):
+def probe_copies(folder, netlist):
+    """Probe copies of the three sections in the run folder, and the cell netlist without
+    the sections that it defines, which the copies replace."""
+    cells = netlist.read_text()
+    defined = runner.subcircuits(cells)
     copies = {}
     for section in SECTIONS:
-        text, _ = probe_copy(sections[section], section)
-        path = folder / f"kd_allpass{section}_probe.spice"
-        path.write_text(text)
-        copies[section] = path
+        name = f"kd_allpass{section}"
+        if name in defined:
+            cells, text = runner.take(cells, name)
+            text, _ = flat_probe_copy(text, section)
+        else:
+            text, _ = probe_copy((ROOT / "spice" / f"{name}.spice").read_text(), section)
+        copies[section] = folder / f"{name}_probe.spice"
+        copies[section].write_text(text)
+    (folder / "cells_without_sections.spice").write_text(cells)
+    return folder / "cells_without_sections.spice", copies
+
+
+def simulate(folder, corner, code, header, netlist, chain):
     for section in SECTIONS:
         for node in NODES:
             for kind in ("v", "i"):
                 (folder / result_name(code, section, node, kind)).unlink(missing_ok=True)
-
     stem = f"loop_code{code:02d}"
-    (folder / f"{stem}.sp").write_text(deck(corner, code, header, netlist, copies, chain))
-    run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True,
-                         text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{stem}.log").write_text(log)
-    failed = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if run.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit status {run.returncode}"
-        raise MeasureError(f"code {code}: ngspice failed ({reason}), see {stem}.log")
-    return operating_point(log)
+    (folder / f"{stem}.sp").write_text(deck(corner, code, header, netlist, chain))
+    return operating_point(runner.ngspice(folder, stem, f"code {code}: "))
 
 
 # command
@@ -283,19 +314,13 @@ def run_bench(args):
     corner = environment("SIGNOFF_CORNER")
     if corner not in CORNERS:
         raise MeasureError(f"unknown corner {corner}")
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-
-    chain = (ROOT / "benches" / "chain.spice").read_text()
-    sections = {s: (ROOT / "spice" / f"kd_allpass{s}.spice").read_text() for s in SECTIONS}
+    folder, header, netlist = runner.bench(ROOT)
+    cells, copies = probe_copies(folder, netlist)
+    chain = runner.chain(runner.subcircuits(cells.read_text()), copies, ROOT)
 
     figures = []
     for code in CODES:
-        core, nodes = simulate(folder, corner, code, header, netlist, chain, sections)
+        core, nodes = simulate(folder, corner, code, header, cells, chain)
         for key, value in nodes.items():
             error = value - core
             print(f"code {code:2d} section {key[0]} node {key[1]}: CM {value:.1f} mV, "

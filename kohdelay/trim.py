@@ -1,12 +1,11 @@
 """Trim code search over ngspice runs, and the committed trim table."""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from kohdelay import acdelay, cli
+from kohdelay import acdelay, cli, runner
+from kohdelay.runner import environment
 from kohdelay.wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,20 +14,11 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 LOWEST, HIGHEST = 0, 31
 TARGET_NS = 25.0
 
-# signoff's own start-up settings, for runs outside signoff (which sets SPICE_USERINIT_DIR)
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
-
 DECK = """* kohdelay trim search at {corner}, code {code}
 .include "{header}"
 .include "{netlist}"
 .param trim_code = {code}
-.include "{root}/benches/chain.spice"
+.include "{chain}"
 
 vsourcep srcp 0 dc 1.05 ac 0.5
 vsourcen srcn 0 dc 1.05 ac 0.5 180
@@ -48,10 +38,6 @@ PARAM_LINE = (".param trim_code = {{corner_id == 0 ? {} : corner_id == 1 ? {} : 
 PARAM_PATTERN = re.compile(
     r"\.param trim_code = \{corner_id == 0 \? (\d+) : corner_id == 1 \? (\d+) : "
     r"corner_id == 2 \? (\d+) : 1/0\}")
-
-
-class SimulationError(MeasureError):
-    pass
 
 
 # search
@@ -88,40 +74,18 @@ def search(evaluate, low=LOWEST, high=HIGHEST, target=TARGET_NS):
     return best, dict(sorted(delays.items()))
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; the search runs as a signoff command bench")
-    return value
-
-
-# ngspice -b exits 0 after most deck errors, so its log is read as signoff reads its own
-FAILURE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                     r"interrupted due to error|timestep too small|no such command|"
-                     r"^undefined parameter|unable to open input file", re.IGNORECASE)
-
-
 def simulator(folder, corner, header, netlist):
-    folder.mkdir(parents=True, exist_ok=True)
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    chain = folder / "chain.spice"
+    chain.write_text(runner.chain(runner.subcircuits(Path(netlist).read_text()), root=ROOT))
 
     def evaluate(code):
         stem = f"trim_code{code:02d}"
         result = f"{stem}.txt"
         (folder / result).unlink(missing_ok=True)
         (folder / f"{stem}.sp").write_text(DECK.format(
-            corner=corner, code=code, header=header, netlist=netlist, root=ROOT,
+            corner=corner, code=code, header=header, netlist=netlist, chain=chain,
             result=result))
-
-        run = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
-                             capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        (folder / f"{stem}.log").write_text(log)
-        failed = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-        if run.returncode != 0 or failed:
-            reason = failed[0] if failed else f"exit status {run.returncode}"
-            raise SimulationError(f"code {code}: ngspice failed ({reason}), see {stem}.log")
+        runner.ngspice(folder, stem, f"code {code}: ")
         delay = acdelay.band_mean_gd(folder / result)
         print(f"code {code:2d}: band-mean group delay {delay:.4f} ns", file=sys.stderr)
         return delay
@@ -170,10 +134,7 @@ def run_search(args):
     corner = environment("SIGNOFF_CORNER")
     if corner not in CORNERS and not args.code_only:
         raise MeasureError(f"unknown corner {corner}")
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    header = Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-
+    folder, header, netlist = runner.bench(ROOT)
     code, _ = search(simulator(folder, corner, header, netlist))
     cli.emit([("code", code, 0)])
     if args.code_only:

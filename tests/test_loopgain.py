@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, figures, ngspice, run_module
-from kohdelay import loopgain
+from kohdelay import loopgain, runner
 from kohdelay.wrdata import MeasureError
 
 # the values of tests/cases/loop_probe.sp
@@ -280,15 +280,62 @@ def test_probe_copy_refuses_a_section_it_cannot_break(damage):
         loopgain.probe_copy(text, 9)
 
 
+def chain_root(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "chain.spice").write_text(
+        ".include spice/kd_allpass1.spice\n.include spice/kd_allpass2.spice\n"
+        ".include spice/kd_allpass3.spice\n.include spice/kohdelay.spice\n")
+    return tmp_path
+
+
 def test_chain_includes_the_copies(tmp_path):
-    chain = ".include spice/kd_allpass1.spice\n.include spice/kd_allpass2.spice\n" \
-            ".include spice/kd_allpass3.spice\n.include spice/kohdelay.spice\n"
+    root = chain_root(tmp_path)
     copies = {s: tmp_path / f"kd_allpass{s}_probe.spice" for s in (1, 2, 3)}
-    text = loopgain.chain_with_probes(chain, copies)
+    text = runner.chain(set(), copies, root)
     for s in (1, 2, 3):
         assert f'.include "{copies[s]}"' in text
+    assert f'.include "{root / "spice" / "kohdelay.spice"}"' in text
+    (root / "benches" / "chain.spice").write_text(
+        (root / "benches" / "chain.spice").read_text().replace("kd_allpass2", "kd_allpass4"))
     with pytest.raises(MeasureError):
-        loopgain.chain_with_probes(chain.replace("kd_allpass2", "kd_allpass4"), copies)
+        runner.chain(set(), copies, root)
+
+
+def test_chain_leaves_out_a_section_that_the_cells_define(tmp_path):
+    root = chain_root(tmp_path)
+    text = runner.chain({"kd_allpass1"}, {}, root)
+    assert "kd_allpass1.spice" not in text
+    assert f'.include "{root / "spice" / "kd_allpass2.spice"}"' in text
+
+
+FLAT = """.subckt kd_allpass9 inp inn outp outn vdd vss
+X0 ap vcmfb_a net1 vss sky130_fd_pr__nfet_01v8 w=5 l=2 mult=2 m=2
+X1 net2 vcmfb_a an vss sky130_fd_pr__nfet_01v8 w=5 l=2
+X2 vcmfb_a vcmfb_a ddeg vss sky130_fd_pr__nfet_01v8 w=5 l=2
+X3 bp vcmfb_b net3 vss sky130_fd_pr__nfet_01v8 w=5 l=2
+X4 vcmfb_b vcmfb_b ddeg2 vss sky130_fd_pr__nfet_01v8 w=5 l=2
+X5 outn vcmfb_o net4 vss sky130_fd_pr__nfet_01v8 w=5 l=2
+X6 vcmfb_o vcmfb_o ddeg3 vss sky130_fd_pr__nfet_01v8 w=5 l=2
+C0 vcmfb_a vss 3f
+.ends
+"""
+
+
+def test_flat_probe_copy_moves_the_unit_gates_only():
+    text, moved = loopgain.flat_probe_copy(FLAT, 9)
+    assert moved == {"a": 2, "b": 1, "o": 1}
+    lines = text.splitlines()
+    assert "X0 ap vcmfb_a_units net1 vss" in text and "X1 net2 vcmfb_a_units an vss" in text
+    assert "X2 vcmfb_a vcmfb_a ddeg vss" in text and "C0 vcmfb_a vss 3f" in lines
+    assert "vprobe_o vcmfb_o_units vcmfb_o dc 0 ac 0" in lines
+    assert lines[-1] == ".ends"
+
+
+@pytest.mark.parametrize("damage", ["X3 ", "X6 ", ".ends"])
+def test_flat_probe_copy_refuses_a_loop_it_cannot_break(damage):
+    text = "\n".join(line for line in FLAT.splitlines() if not line.startswith(damage))
+    with pytest.raises(MeasureError):
+        loopgain.flat_probe_copy(text, 9)
 
 
 def test_operating_point_lines():

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ngspice
-from kohdelay import trim
+from kohdelay import runner, trim
 from kohdelay.wrdata import MeasureError
 
 
@@ -120,11 +120,21 @@ rbiasn outn 0 1meg
 """
 
 
+STAND_INS = ("kd_allpass1", "kd_allpass2", "kd_allpass3", "kohdelay")
+
+
+def with_includes(chain):
+    return chain + "".join(f".include spice/{name}.spice\n" for name in STAND_INS)
+
+
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
     root = tmp_path / "root"
     (root / "benches").mkdir(parents=True)
-    (root / "benches" / "chain.spice").write_text(CHAIN)
+    (root / "benches" / "chain.spice").write_text(with_includes(CHAIN))
+    (root / "spice").mkdir()
+    for name in STAND_INS:
+        (root / "spice" / f"{name}.spice").write_text(f"* {name} stand-in\n")
     run = tmp_path / "run"
     run.mkdir()
     (run / "header.spice").write_text("* header\n.temp 27\n.param vdd=1.8\n.param corner_id=0\n")
@@ -148,7 +158,7 @@ def test_search_bench(bench, tmp_path, capsys):
     deck = (run / "trim_code17.sp").read_text()
     assert deck.startswith("* kohdelay trim search at tt, code 17\n")
     for line in (f'.include "{run / "header.spice"}"', f'.include "{run / "cells.spice"}"',
-                 ".param trim_code = 17", f'.include "{root}/benches/chain.spice"',
+                 ".param trim_code = 17", f'.include "{run / "chain.spice"}"',
                  "set num_threads=1", "ac lin 80 0.5meg 40meg",
                  "let vout = (v(outp)-v(outn))/(v(inp)-v(inn))", "wrdata trim_code17.txt vout"):
         assert line in deck.splitlines()
@@ -163,8 +173,9 @@ def test_search_bench_without_table(bench, tmp_path, capsys):
 
 def test_search_bench_stops_on_a_failed_run(bench, capsys):
     root, _ = bench
-    (root / "benches" / "chain.spice").write_text(CHAIN.replace("{(30", "{(undefined_name"))
-    with pytest.raises(trim.SimulationError, match="ngspice failed"):
+    (root / "benches" / "chain.spice").write_text(
+        with_includes(CHAIN.replace("{(30", "{(undefined_name")))
+    with pytest.raises(runner.SimulationError, match="ngspice failed"):
         trim.main(["search"])
     assert capsys.readouterr().out == ""
 

@@ -63,17 +63,17 @@ The drawn kd_allpass1 (0.886 mm2, 1870 devices) is DRC-clean in the kit's KLayou
 
 ## Running it
 
-On a fresh machine with the tools below, this sets up and runs the chain at the typical corner (trim search, then the tone-burst and ac benches):
+On a fresh machine with the tools below, this sets up and runs the chain at the typical corner (the tone-burst and ac benches, with the drawn section 1 extracted):
 
-    python3 -m pip install numpy scipy pytest && make netlists && signoff sim signoff/kohdelay.toml function --corner tt && signoff sim signoff/kohdelay.toml ac --corner tt
+    python3 -m pip install numpy scipy pytest && make netlists extract && signoff sim signoff/kohdelay.toml function --corner tt && signoff sim signoff/kohdelay.toml ac --corner tt
 
 This is the test command, which CI runs:
 
     make check
 
-`make check` runs the pytest suite, draws kd_allpass1 and then runs `signoff run` on each configuration in signoff/. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+`make check` runs the pytest suite, draws and extracts kd_allpass1 and then runs `signoff run` on each configuration in signoff/. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-Other targets: `make fit` (synthesis and sizing), `make trim` (trim search at every corner, writes trim/codes.spice), `make blocks` (block benches), `make layout` (kd_allpass1 in Magic), `make noise-breakdown` (input-referred noise by block and section node at tt and ff_hot), `make bias-mismatch` (100 ss_cold samples with mismatch in kd_bias alone) and `make crossings` (block benches where the ranges cross, recorded in doc/crossings.md).
+Other targets: `make fit` (synthesis and sizing), `make trim` (trim search at every corner, writes trim/codes.spice), `make blocks` (block benches), `make layout` (kd_allpass1 in Magic), `make extract` (its extraction with parallel fingers merged, which every kohdelay run simulates), `make noise-breakdown` (input-referred noise by block and section node at tt and ff_hot), `make bias-mismatch` (100 ss_cold samples with mismatch in kd_bias alone) and `make crossings` (block benches where the ranges cross, recorded in doc/crossings.md).
 
 ## Documents
 
