@@ -119,7 +119,7 @@ plainly where that run does not exist yet.
      - Every kohdelay row runs the extracted section 1 (its parallel fingers
        merged, make extract), and the trim table comes from that netlist. The
        case held: the drawn wiring is about ten times the estimate, the
-       section's own delay at 25 MHz is about 5.3 ns against 2.80 ns on the
+       section's own delay at 25 MHz is 4.71 ns (tt, code 12) against 2.80 ns on the
        schematic (row section_delay, pending), and the codes moved from 7, 13
        and 3 to 12, 17 and 7. The chain's delay rows are met on that netlist.
 

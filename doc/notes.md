@@ -84,11 +84,11 @@ Bench noise_breakdown (make noise-breakdown) splits the input-referred noise at 
 
 ## Layout of kd_allpass1
 
-**Wiring ten times the estimate.** The drawn section carries 625, 1289 and 1020 fF of wiring a side on nodes a, b and the output, where the schematic estimates about 10 fF a node and 8 to 12 fF a unit pin. About 90 % of it is inside the 340 um long units (80 fF on each input, 97 fF on each output). Its delay at 25 MHz is 5.36 ns extracted against 2.80 ns on the schematic (bench section_delay, tt, code 7). The sizing has to take the extracted loads in before the extracted section can replace the schematic in the chain.
+**Wiring ten times the estimate.** The drawn section carries 625, 1289 and 1020 fF of wiring a side on nodes a, b and the output, where the schematic estimates about 10 fF a node and 8 to 12 fF a unit pin. About 90 % of it is inside the 340 um long units (80 fF on each input, 97 fF on each output). Its delay at 25 MHz is 5.36 ns extracted against 2.80 ns on the schematic (bench section_delay, tt, code 7).
 
 **The extracted section ran seven times slower.** Magic writes every finger as its own device, so signoff's extraction of kd_allpass1 holds 6149 devices, and one ac of the chain on it took 150 s against 7 s on the schematic. make extract now merges the fingers that share nets, model and size into one device with m and the kit's mult (881 devices). The kit divides each mismatch draw by the square root of mult, so a merged device varies as its fingers' mean. The ac of the chain takes 22 s and its figures agree with the unmerged netlist to four digits (bench ac, tt, code 7).
 
-**Section 1 cannot be sized back on its extracted loads.** Its nodes a and b hold 40 fF of MIM a side against about 600 and 1200 fF of unit capacitance on the schematic, so its frequencies follow Gm over the unit's own capacitance and not the unit count. With 79 fF of drawn wiring on each unit input and 96 fF on each output, the synthesis model puts section 1's natural frequency with no MIM at 64 MHz against 122 MHz on the schematic (tt, code 8), which matches the doubled delay. We trimmed the chain around the slow section instead (codes 12, 17 and 7 against 7, 13 and 3). The band delay came out flatter than on the schematic, at 24.67 to 25.07 ns at tt (bench ac, extracted section 1, code 12), but every unit now runs about 7 % more current and row section_delay stays unmet. Only a unit with less capacitance per Gm, or a shorter unit layout with less wiring per pin, would bring the section back.
+**Section 1 cannot be sized back on its extracted loads.** Its nodes a and b hold 40 fF of MIM a side against about 600 and 1200 fF of unit capacitance on the schematic, so its frequencies follow Gm over the unit's own capacitance and not the unit count. With 79 fF of drawn wiring on each unit input and 96 fF on each output, the synthesis model puts section 1's natural frequency with no MIM at 64 MHz against 122 MHz on the schematic (tt, code 8), which matches the doubled delay. We trimmed the chain around the slow section instead (codes 12, 17 and 7 against 7, 13 and 3). The band delay came out flatter than on the schematic, at 24.67 to 25.07 ns at tt (bench ac, extracted section 1, code 12), but every unit now runs about 7 % more current (power 12.82 mW at tt) and row section_delay stays unmet at 4.71 ns (tt, code 12). Only a unit with less capacitance per Gm, or a shorter unit layout with less wiring per pin, would bring the section back.
 
 **A second GDS loses the resistor layer.** A second GDS written in one Magic session lacks RPM (86/20), so every poly resistor extracted as res_generic_po. The script writes one GDS.
 
