@@ -101,3 +101,5 @@ Bench noise_breakdown (make noise-breakdown) splits the input-referred noise at 
 **Large-signal collapse at ss_cold (first cut).** At ss_cold the first chain delivered 48 mVppd where 200 mVppd was expected (bench hd3, ss_cold). This note first blamed tail headroom, but the operating point gave 0.296 V of tail Vsd there. The cause was the common-mode limit cycle on node a of section 1, and with the second kd_cmfb every ss_cold figure was taken again.
 
 **Burst delay against group delay.** The tone-burst delay is 26.16 ns at ss_cold and 23.85 ns at ff_hot (bench function), while the group delay at 25 MHz stays within 24.5 to 25.6 ns (bench ac). Both are inside the row, but the 1 ns gap at ss_cold is not explained yet and may come from the same large-signal problem.
+
+**Rows still missed after three sizings.** Gain, HD3 and power have been measured on three netlists (benches ac, hd3 and power at tt, ss_cold and ff_hot). The first cut (39 units, code 19) gave -31 dBc of HD3 and 10.36 mW, with gain and ripple out of their rows. The second sizing on the schematic (58 units, codes 7, 13 and 3) gave HD3 of -38.8, -33.0 and -34.2 dBc, gain down to -2.38 dB at ff_hot and 11.46 mW. The same sizing with section 1 extracted (codes 12, 17 and 7) gives -35.2, -30.8 and -31.4 dBc, gain down to -3.51 dB at ff_hot and 12.82 mW, while ripple is now met at every corner (0.40, 0.59 and 0.16 dB). These are sizings of the whole chain rather than fixes aimed at each row, and each miss comes back to the unit (1.17 mS/mA at -45 dBc, output conductance that moves by 1.7 % of Gm from tt to ff_hot, noise factor 2.2). The rows stand in the pending list with these figures.
