@@ -129,6 +129,7 @@ PROBES = ["* loop-gain probes"] + [
     line for node in NODES for line in (f"vprobe_{node} vcmfb_{node}_units vcmfb_{node} dc 0 ac 0",
                                         f"iprobe_{node} 0 vcmfb_{node}_units dc 0 ac 0")]
 
+
 def probe_copy(text, section):
     """A section netlist with a Tian probe between each kd_cmfb and the units it drives.
 

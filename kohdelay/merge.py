@@ -57,15 +57,11 @@ def merge(text):
     multiplicity m (and the kit's mult, which scales the mismatch), and the count before
     and after."""
     lines = text.splitlines()
+    devices = {index: device for index, device in enumerate(map(parse, lines))
+               if device is not None}
     groups = {}
     order = []
-    before = 0
-    for index, line in enumerate(lines):
-        device = parse(line)
-        if device is None:
-            continue
-        before += 1
-        name, terminals, model, parameters = device
+    for index, (name, terminals, model, parameters) in devices.items():
         multiplicity = number(name, parameters, "m") if "m" in parameters else 1.0
         if multiplicity != int(multiplicity) or multiplicity < 1:
             raise MeasureError(f"{name}: m={parameters['m']} is not a whole count")
@@ -84,9 +80,7 @@ def merge(text):
         key = (model, tuple(terminals), size)
         if key not in groups:
             groups[key] = {"index": index, "name": name, "count": 0,
-                           "sums": dict.fromkeys(k for k in SUMMED if k in parameters)}
-            for k in groups[key]["sums"]:
-                groups[key]["sums"][k] = 0.0
+                           "sums": dict.fromkeys((k for k in SUMMED if k in parameters), 0.0)}
             order.append(key)
         group = groups[key]
         if set(group["sums"]) != {k for k in SUMMED if k in parameters}:
@@ -106,13 +100,9 @@ def merge(text):
         items += [f"{k}={v}" for k, v in size] + [f"mult={count}", f"m={count}"]
         merged[group["index"]] = " ".join([group["name"], *terminals, model, *items])
 
-    out = []
-    for index, line in enumerate(lines):
-        if parse(line) is None:
-            out.append(line)
-        elif index in merged:
-            out.append(merged[index])
-    return "\n".join(out) + "\n", before, len(merged)
+    out = [merged.get(index, line) for index, line in enumerate(lines)
+           if index not in devices or index in merged]
+    return "\n".join(out) + "\n", len(devices), len(merged)
 
 
 def main(argv):
