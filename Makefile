@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kohdelay.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists fit sections trim blocks noise-breakdown bias-mismatch crossings check test signoff clean
+.PHONY: all netlists model fit sections trim blocks noise-breakdown bias-mismatch crossings check test signoff clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,13 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the behavioural model, which ngspice loads with pre_osdi
+model: build/model/kohdelay.osdi
+
+build/model/kohdelay.osdi: model/kohdelay.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 fit:
 	$(PYTHON) -m kohdelay.synth
@@ -77,7 +84,7 @@ crossings: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists model
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
@@ -127,3 +134,32 @@ layout-plot: layout
 
 # the drawn section is judged from what make layout and make extract write
 signoff: layout extract
+
+# datasheet plots, outside CI
+
+.PHONY: plots
+
+PLOT_SAMPLES ?= 100
+PLOT_JOBS ?= 2
+PLOT_RUNS := $(foreach b,ac noise_density,$(CORNERS:%=$(b).%)) mismatch.ss_cold
+
+# Benches ac and noise_density at every corner and PLOT_SAMPLES mismatch samples at ss_cold,
+# each run in build/plots/BENCH.CORNER with its log beside it, then the three PNGs in doc.
+# signoff sim exits 1 on a missed row too, so a run counts as done when its summary line
+# holds figures. 100 samples at PLOT_JOBS=2 take about 35 minutes; PLOT_SAMPLES=4 for a look.
+plots: netlists extract
+	@mkdir -p build/plots
+	@for run in $(PLOT_RUNS); do \
+		bench=$${run%%.*}; corner=$${run#*.}; samples=; \
+		[ $$bench = mismatch ] && samples="--samples $(PLOT_SAMPLES)"; \
+		signoff sim $(CONFIG) $$bench --corner $$corner $$samples -j $(PLOT_JOBS) \
+			--out build/plots/$$run > build/plots/$$run.log 2>&1; status=$$?; \
+		line=$$(head -n 1 build/plots/$$run.log); echo "$$line (exit $$status)"; \
+		{ echo "$$line" | grep -Eq '^[a-z_]+ [a-z_]+( mismatch)?: [a-z0-9_]+=[-0-9]' \
+			&& ! echo "$$line" | grep -q '=none'; } || { cat build/plots/$$run.log; exit 1; }; \
+	done
+	$(PYTHON) -m kohdelay.figures delay doc/delay_corners.png $(foreach c,$(CORNERS),build/plots/ac.$(c)/spec/ac/$(c))
+	$(PYTHON) -m kohdelay.figures noise doc/noise_density.png \
+		$(foreach c,$(CORNERS),build/plots/noise_density.$(c)/spec/noise_density/$(c))
+	$(PYTHON) -m kohdelay.figures histogram doc/mismatch_histogram.png \
+		build/plots/mismatch.ss_cold/spec/mismatch
