@@ -163,3 +163,44 @@ plots: netlists extract
 		$(foreach c,$(CORNERS),build/plots/noise_density.$(c)/spec/noise_density/$(c))
 	$(PYTHON) -m kohdelay.figures histogram doc/mismatch_histogram.png \
 		build/plots/mismatch.ss_cold/spec/mismatch
+
+# Verilog-A model studies, outside CI
+
+.PHONY: model-spectra model-array
+
+STUDIES := build/studies
+STUDY_SAMPLES ?= 30
+STUDY_CHANNELS ?= 64
+STUDY_SEED ?= 1
+
+# The model bench at every corner, each run in build/studies/model/CORNER, then HD3 and IM3
+# against swing from long transients of the model chain. signoff sim exits 1 on a missed
+# row too, so a run counts as done when its summary line holds figures.
+model-spectra: model netlists extract
+	@mkdir -p $(STUDIES)/model
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(STUDIES)/model/$$corner \
+			> $(STUDIES)/model/$$corner.log 2>&1; status=$$?; \
+		line=$$(head -n 1 $(STUDIES)/model/$$corner.log); echo "$$line (exit $$status)"; \
+		{ echo "$$line" | grep -Eq "^model $$corner: [a-z0-9_]+=[-0-9]" \
+			&& ! echo "$$line" | grep -q '=none'; } || { cat $(STUDIES)/model/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m kohdelay.studies spectra $(STUDIES)/model --out $(STUDIES)/spectra
+
+# The model bench and STUDY_SAMPLES unit samples at ss_cold, then STUDY_CHANNELS model chains
+# with drawn units and MIM devices, and the histogram in doc. 30 samples take about 2 minutes.
+model-array: model netlists extract
+	@mkdir -p $(STUDIES)/model
+	@signoff sim $(CONFIG) model --corner ss_cold -j 1 --out $(STUDIES)/model/ss_cold \
+		> $(STUDIES)/model/ss_cold.log 2>&1; status=$$?; \
+	line=$$(head -n 1 $(STUDIES)/model/ss_cold.log); echo "$$line (exit $$status)"; \
+	{ echo "$$line" | grep -Eq '^model ss_cold: [a-z0-9_]+=[-0-9]' \
+		&& ! echo "$$line" | grep -q '=none'; } || { cat $(STUDIES)/model/ss_cold.log; exit 1; }
+	@signoff sim $(CONFIG) model_unit --corner ss_cold --samples $(STUDY_SAMPLES) -j 2 \
+		--out $(STUDIES)/unit_ss_cold > $(STUDIES)/unit_ss_cold.log 2>&1; status=$$?; \
+	line=$$(head -n 1 $(STUDIES)/unit_ss_cold.log); echo "$$line (exit $$status)"; \
+	{ echo "$$line" | grep -Eq '^model_unit ss_cold mismatch: gm_us=[-0-9]' \
+		&& ! echo "$$line" | grep -q '=none'; } || { cat $(STUDIES)/unit_ss_cold.log; exit 1; }
+	$(PYTHON) -m kohdelay.studies array $(STUDIES)/model/ss_cold/spec/model/ss_cold/model_parameters.toml \
+		$(STUDIES)/unit_ss_cold --channels $(STUDY_CHANNELS) --seed $(STUDY_SEED) \
+		--out $(STUDIES)/array --plot doc/array_delay_histogram.png

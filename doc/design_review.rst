@@ -78,8 +78,11 @@ plainly where that run does not exist yet.
      - serious
      - Block runs also give input and output capacitance and the followers'
        gain, output conductance and load.
-     - Row model_agreement, with a fault that drops the capacitive terms. The
-       model is not built yet and stands in the pending list.
+     - Row model_agreement (1.11, 1.24 and 1.04 % at tt, ss_cold and ff_hot,
+       bench model with section 1 extracted), with the planted fault
+       model_without_unit_capacitance, which takes the model's delay at 25 MHz
+       from 24.4 to 9.4 ns at tt. pytest checks one ideal model section
+       against the allpass that it stands for.
    * - R8
      - The CMFB margin moved with the code, and the output nodes, which carry no
        MIM, saw a much higher crossover.

@@ -39,7 +39,7 @@ The IP has no clocked logic. The trim is static on pins, so there is no logic be
 
 ## Results
 
-Every row runs on the chain with the drawn kd_allpass1 extracted (its parallel fingers merged, `make extract`) and the other blocks from their schematics, at the codes of the committed trim table, which were searched on that netlist (12 at tt, 17 at ss_cold, 7 at ff_hot). The figures are from `signoff run signoff/kohdelay.toml` in `bash .ci/run` on a fresh clone. The schematic column repeats the previous run of the same rows, with section 1 from its schematic and estimated wire loads at codes 7, 13 and 3. Rows not met stand in signoff/pending with their figures.
+Every row runs on the chain with the drawn kd_allpass1 extracted (its parallel fingers merged, `make extract`) and the other blocks from their schematics, at the codes of the committed trim table, which were searched on that netlist (12 at tt, 17 at ss_cold, 7 at ff_hot). The figures are from `signoff run signoff/kohdelay.toml` in `bash .ci/run` on a fresh clone. The schematic column repeats the previous run of the same rows, with section 1 from its schematic and estimated wire loads at codes 7, 13 and 3. The two model rows compare the Verilog-A chain (below) with the same transistor chain, so their source is the model. Rows not met stand in signoff/pending with their figures. doc/datasheet.md repeats the table with the plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic, tt / ss_cold / ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -56,10 +56,30 @@ Every row runs on the chain with the drawn kd_allpass1 extracted (its parallel f
 | Follower-bias loop margin | at least 55 deg | 73.6 deg | 74.5 deg | 72.5 deg | 73.6 / 74.5 / 72.5 deg | biasloop |
 | Reference after a 100 us supply ramp | at least 5 uA | 20.1 uA | 12.4 uA | 32.1 uA | 20.1 / 12.4 / 32.1 uA | startup |
 | Trim code | 1 to 30 | 12 | 17 | 7 | 7 / 13 / 3 | trim |
+| Model against transistors, group delay at 25 MHz | within 3 % | 1.11 % | 1.24 % | 1.04 % | | model |
+| Model group delay, 20 to 30 MHz (project row) | 23.75 to 26.25 ns | 24.41 to 24.69 ns | 24.62 to 24.94 ns | 24.32 to 24.78 ns | | model |
 
 With mismatch, 100 fixed-seed samples at ss_cold with code 17 all kept the group delay within the window, and the sigma of the band-mean delay was 0.127 ns (bench mismatch; limits 95 % and 0.25 ns). With mismatch in kd_bias alone (`make bias-mismatch`) the sigma is 0.124 ns, so the bias sets nearly all of it. The stretch rows are printed and gate nothing: HD3 against -45 dBc misses at every corner, and the group delay from 20 to 40 MHz reaches 27.3 ns.
 
-The drawn kd_allpass1 (0.886 mm2, 1870 devices) is DRC-clean in the kit's KLayout deck and in Magic and matches its schematic. Its wiring is about ten times the schematic's estimate, so its own delay at 25 MHz is 4.71 ns extracted at tt code 12 against 2.80 ns on the schematic at code 7 (bench section_delay of signoff/kd_allpass1.toml, pending). The trim takes up the difference, at the cost of about 7 % more current in every unit. The Verilog-A model is not built yet.
+The drawn kd_allpass1 (0.886 mm2, 1870 devices) is DRC-clean in the kit's KLayout deck and in Magic and matches its schematic. Its wiring is about ten times the schematic's estimate, so its own delay at 25 MHz is 4.71 ns extracted at tt code 12 against 2.80 ns on the schematic at code 7 (bench section_delay of signoff/kd_allpass1.toml, pending). The trim takes up the difference, at the cost of about 7 % more current in every unit.
+
+## Behavioural model
+
+model/kohdelay.va holds the followers and the allpass sections, built from ddt integrators and plain arithmetic, and `make model` compiles it with OpenVAF. Bench model runs kd_ota, kd_cmfb, kd_sf_in and kd_sf_out under kd_bias at the corner's trim code and takes each unit's Gm, cubic term, input, reverse and output admittance and noise factor, and each follower's gain, output conductance and capacitance. The MIM arrays and the wiring come from the simulated netlist, so section 1's are extracted. The bench writes these parameters to model_parameters.toml in its run folder and then runs the model chain and the transistor chain side by side. The model's group delay at 25 MHz agrees with the transistors within 1.3 % at every corner.
+
+The model carries what is too long for CI. `make model-spectra` gives HD3 and two-tone IM3 at 20 MHz against output swing from 100 to 400 mVppd, and `make model-array` gives the delay spread of 64 channels drawn from the ss_cold unit spread. doc/model_studies.md records both with their commands. Its HD3 agrees with the transistors within 0.4 dB at tt but reads 6.7 dB low at ff_hot, where most of the distortion comes from parts that the model holds linear.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must fail its row.
+
+| Fault | Slip | Row it fails |
+|---|---|---|
+| stale_trim_code | one code of the trim table moved | trim_table |
+| mim_decimal_slip | w=48 for w=4.8 on an MIM device of section 3's node a, which moves the model's group delay to 27.05 to 27.37 ns at tt | model_group_delay |
+| model_without_unit_capacitance | the model leaves out the units' input and output capacitance | model_agreement |
+| cmfb_integrator_cap_on_vcmfb | kd_cmfb's integrator capacitor labelled onto vcmfb | cmfb_phase_margin |
+| layout_pair_pins | the second device of an odd-finger pair in the drawn kd_ota given the first one's pins | LVS (signoff/kd_allpass1.toml) |
 
 ## Running it
 
@@ -71,9 +91,9 @@ This is the test command, which CI runs:
 
     make check
 
-`make check` runs the pytest suite, draws and extracts kd_allpass1 and then runs `signoff run` on each configuration in signoff/. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, xschem, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+`make check` runs the pytest suite, compiles the Verilog-A model, draws and extracts kd_allpass1 and then runs `signoff run` on each configuration in signoff/. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, OpenVAF, xschem, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-Other targets: `make fit` (synthesis and sizing), `make trim` (trim search at every corner, writes trim/codes.spice), `make blocks` (block benches), `make layout` (kd_allpass1 in Magic), `make extract` (its extraction with parallel fingers merged, which every kohdelay run simulates), `make noise-breakdown` (input-referred noise by block and section node at tt and ff_hot), `make bias-mismatch` (100 ss_cold samples with mismatch in kd_bias alone) and `make crossings` (block benches where the ranges cross, recorded in doc/crossings.md).
+Other targets: `make fit` (synthesis and sizing), `make trim` (trim search at every corner, writes trim/codes.spice), `make blocks` (block benches), `make layout` (kd_allpass1 in Magic), `make extract` (its extraction with parallel fingers merged, which every kohdelay run simulates), `make noise-breakdown` (input-referred noise by block and section node at tt and ff_hot), `make bias-mismatch` (100 ss_cold samples with mismatch in kd_bias alone), `make plots` (the datasheet plots), `make model-spectra` and `make model-array` (the model studies) and `make crossings` (block benches where the ranges cross, recorded in doc/crossings.md).
 
 ## Documents
 

@@ -103,3 +103,12 @@ Bench noise_breakdown (make noise-breakdown) splits the input-referred noise at 
 **Burst delay against group delay.** The tone-burst delay is 26.16 ns at ss_cold and 23.85 ns at ff_hot (bench function), while the group delay at 25 MHz stays within 24.5 to 25.6 ns (bench ac). Both are inside the row, but the 1 ns gap at ss_cold is not explained yet and may come from the same large-signal problem.
 
 **Rows still missed after three sizings.** Gain, HD3 and power have been measured on three netlists (benches ac, hd3 and power at tt, ss_cold and ff_hot). The first cut (39 units, code 19) gave -31 dBc of HD3 and 10.36 mW, with gain and ripple out of their rows. The second sizing on the schematic (58 units, codes 7, 13 and 3) gave HD3 of -38.8, -33.0 and -34.2 dBc, gain down to -2.38 dB at ff_hot and 11.46 mW. The same sizing with section 1 extracted (codes 12, 17 and 7) gives -35.2, -30.8 and -31.4 dBc, gain down to -3.51 dB at ff_hot and 12.82 mW, while ripple is now met at every corner (0.40, 0.59 and 0.16 dB). These are sizings of the whole chain rather than fixes aimed at each row, and each miss comes back to the unit (1.17 mS/mA at -45 dBc, output conductance that moves by 1.7 % of Gm from tt to ff_hot, noise factor 2.2). The rows stand in the pending list with these figures.
+
+## Behavioural model
+
+**The first cubic term had the wrong sign.** Bench model takes each unit's cubic term from two periods of its output current at 20 MHz. The first cut turned the third harmonic back by the phase of the drive as well as by the unit's own lag, which flips its sign, so every unit came out expanding (k3 of +0.72 /V2 at tt). The phase is now taken from the current against the drive alone, and pytest checks the term on made-up currents with a known k3 and lag. The units compress (k3 of -0.71, -1.58 and -0.38 /V2 at tt, ss_cold and ff_hot).
+
+**The model's noise reads high.** With every unit's noise factor from its own block run, the Verilog-A chain gives 71.9, 60.3 and 92.3 nV/rtHz at tt, ss_cold and ff_hot against 64.4, 53.3 and 83.9 from bench noise (bench model, extracted section 1, codes 12, 17 and 7). The cause is not found yet. No row judges the model's noise, and the noise figures of this IP come from bench noise.
+
+**The model's HD3 misses the ff_hot corner.** At 200 mVppd the model gives -34.8, -28.9 and -38.1 dBc against -35.2, -30.8 and -31.4 dBc from bench hd3 (make model-spectra). Its only nonlinearity is each unit's memoryless cubic, so at ff_hot most of the transistor chain's distortion comes from parts that the model holds linear (followers, output conductance, CMFB). The long spectra are trusted at tt and as trends only.
+
