@@ -56,8 +56,8 @@ Every row runs on the chain with the drawn kd_allpass1 extracted (its parallel f
 | Follower-bias loop margin | at least 55 deg | 73.6 deg | 74.5 deg | 72.5 deg | 73.6 / 74.5 / 72.5 deg | biasloop |
 | Reference after a 100 us supply ramp | at least 5 uA | 20.1 uA | 12.4 uA | 32.1 uA | 20.1 / 12.4 / 32.1 uA | startup |
 | Trim code | 1 to 30 | 12 | 17 | 7 | 7 / 13 / 3 | trim |
-| Model against transistors, group delay at 25 MHz | within 3 % | 1.11 % | 1.24 % | 1.04 % | | model |
-| Model group delay, 20 to 30 MHz (project row) | 23.75 to 26.25 ns | 24.41 to 24.69 ns | 24.62 to 24.94 ns | 24.32 to 24.78 ns | | model |
+| Model against transistors, group delay at 25 MHz | within 3 % | 0.67 % | 0.69 % | 0.69 % | | model |
+| Model group delay, 20 to 30 MHz (project row) | 23.75 to 26.25 ns | 24.53 ns at 25 MHz | 24.77 ns at 25 MHz | 24.48 ns at 25 MHz, 24.38 ns lowest in the band | | model |
 
 With mismatch, 100 fixed-seed samples at ss_cold with code 17 all kept the group delay within the window, and the sigma of the band-mean delay was 0.127 ns (bench mismatch; limits 95 % and 0.25 ns). With mismatch in kd_bias alone (`make bias-mismatch`) the sigma is 0.124 ns, so the bias sets nearly all of it. The stretch rows are printed and gate nothing: HD3 against -45 dBc misses at every corner, and the group delay from 20 to 40 MHz reaches 27.3 ns.
 
@@ -65,7 +65,7 @@ The drawn kd_allpass1 (0.886 mm2, 1870 devices) is DRC-clean in the kit's KLayou
 
 ## Behavioural model
 
-model/kohdelay.va holds the followers and the allpass sections, built from ddt integrators and plain arithmetic, and `make model` compiles it with OpenVAF. Bench model runs kd_ota, kd_cmfb, kd_sf_in and kd_sf_out under kd_bias at the corner's trim code and takes each unit's Gm, cubic term, input, reverse and output admittance and noise factor, and each follower's gain, output conductance and capacitance. The MIM arrays and the wiring come from the simulated netlist, so section 1's are extracted. The bench writes these parameters to model_parameters.toml in its run folder and then runs the model chain and the transistor chain side by side. The model's group delay at 25 MHz agrees with the transistors within 1.3 % at every corner.
+model/kohdelay.va holds the followers and the allpass sections, built from ddt integrators and plain arithmetic, and `make model` compiles it with OpenVAF. Bench model runs kd_ota, kd_cmfb, kd_sf_in and kd_sf_out under kd_bias at the corner's trim code and takes each unit's Gm, cubic term, input, reverse and output admittance and noise factor, and each follower's gain, output conductance and capacitance. The MIM arrays and the wiring come from the simulated netlist, so section 1's are extracted. The bench writes these parameters to model_parameters.toml in its run folder and then runs the model chain and the transistor chain side by side. The model's group delay at 25 MHz agrees with the transistors within 0.7 % at every corner (bash .ci/run).
 
 The model carries what is too long for CI. `make model-spectra` gives HD3 and two-tone IM3 at 20 MHz against output swing from 100 to 400 mVppd, and `make model-array` gives the delay spread of 64 channels drawn from the ss_cold unit spread. doc/model_studies.md records both with their commands. Its HD3 agrees with the transistors within 0.4 dB at tt but reads 6.7 dB low at ff_hot, where most of the distortion comes from parts that the model holds linear.
 

@@ -66,8 +66,8 @@ Each figure names its source: extracted (section 1 from its drawn layout, the ot
 | Reference after a 100 us supply ramp | at least 5 uA | 20.1 uA | 12.4 uA | 32.1 uA | schematic, startup |
 | Trim code | 1 to 30 | 12 | 17 | 7 | extracted, trim |
 | Trim table against the search | 0 LSB | 0 | 0 | 0 | extracted, trim |
-| Model against transistors, group delay at 25 MHz | within 3 % | 1.11 % | 1.24 % | 1.04 % | model and extracted, model |
-| Model group delay, 20 to 30 MHz | 23.75 to 26.25 ns | 24.41 to 24.69 ns | 24.62 to 24.94 ns | 24.32 to 24.78 ns | model, model |
+| Model against transistors, group delay at 25 MHz | within 3 % | 0.67 % | 0.69 % | 0.69 % | model and extracted, model |
+| Model group delay, 20 to 30 MHz | 23.75 to 26.25 ns | 24.53 ns at 25 MHz | 24.77 ns at 25 MHz | 24.48 ns at 25 MHz, 24.38 ns lowest in the band | model, model |
 | HD3 stretch | at most -45 dBc | -35.2 dBc | -30.8 dBc | -31.4 dBc | extracted, hd3 |
 | Group delay, 20 to 40 MHz (stretch) | 23.75 to 26.25 ns | up to 27.3 ns | | | extracted, ac |
 
@@ -89,7 +89,7 @@ The plots are drawn by `make plots` (python3 -m kohdelay.figures) from its own s
 
 ## Behavioural model
 
-model/kohdelay.va describes the followers and the allpass sections with ddt integrators and plain arithmetic, so each section reads like its node equations. Every unit adds its Gm with a cubic term, its input, reverse and output admittance and a white noise current. Bench model takes these figures from block runs of kd_ota, kd_cmfb, kd_sf_in and kd_sf_out under kd_bias at the same corner and code, reads the MIM arrays and the wiring (extracted for section 1) from the netlist, and then simulates the model chain and the transistor chain side by side. The model's group delay at 25 MHz lands within 1.3 % of the transistors' at every corner (table above). Its noise reads about 12 % high (71.9, 60.3 and 92.3 nV/rtHz at tt, ss_cold and ff_hot against 64.4, 53.3 and 83.9), which no row judges.
+model/kohdelay.va describes the followers and the allpass sections with ddt integrators and plain arithmetic, so each section reads like its node equations. Every unit adds its Gm with a cubic term, its input, reverse and output admittance and a white noise current. Bench model takes these figures from block runs of kd_ota, kd_cmfb, kd_sf_in and kd_sf_out under kd_bias at the same corner and code, reads the MIM arrays and the wiring (extracted for section 1) from the netlist, and then simulates the model chain and the transistor chain side by side. The model's group delay at 25 MHz lands within 0.7 % of the transistors' at every corner (table above). Its noise reads about 12 % high (71.9, 60.3 and 92.3 nV/rtHz at tt, ss_cold and ff_hot against 64.4, 53.3 and 83.9), which no row judges.
 
 The model carries the long spectra and the array statistics, recorded in "Model studies" with the commands that made them (make model-spectra and make model-array, model chain at codes 12, 17 and 7). At 200 mVppd its HD3 is -34.8, -28.9 and -38.1 dBc at tt, ss_cold and ff_hot, and two-tone IM3 around 20 MHz lies 8.5 to 11 dB under HD3. The model's HD3 agrees with bench hd3 within 0.4 dB at tt but reads 6.7 dB low at ff_hot, because its only nonlinearity is each unit's cubic term. Over 64 channels at ss_cold the band-mean delay spreads by a sigma of 62 ps when every unit is drawn on its own and 161 ps when one draw moves every unit of a channel, as the shared bias does. The transistor chain's 0.127 ns lies between them.
 
