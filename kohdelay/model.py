@@ -374,12 +374,14 @@ def bench_lines():
     return "\n".join(lines)
 
 
-MODEL_DECK = """* kohdelay model chain at {corner}, code {code}
+SOURCE = "vsourcep srcp mid dc 0 ac 1"
+
+MODEL_NETLIST = """* {title}
 .temp {temperature}
 {cards}
 
 * balanced drive as in bench noise
-vsourcep srcp mid dc 0 ac 1
+{source}
 esourcen srcn mid srcp mid -1
 vcommon mid 0 0
 {bench}
@@ -390,8 +392,9 @@ nsection2 s1p s1n s2p s2n section2
 nsection3 s2p s2n s3p s3n section3
 noutput s3p s3n outp outn follower_out
 {wires}
+"""
 
-.control
+MODEL_CONTROL = """.control
 pre_osdi {osdi}
 set num_threads=1
 ac lin 80 0.5meg 40meg
@@ -406,13 +409,20 @@ echo "vn_nv = $&vn_nv"
 """
 
 
-def model_deck(values, stem="model", osdi=OSDI):
+def model_netlist(values, title=None, source=SOURCE):
+    """The model chain without a control block; source holds the line or lines that drive
+    srcp from mid."""
     run = values["run"]
     wires = "\n".join(f"cw{net}{side} s{net}{side} 0 {values['chain'][f'c_s{net}']:.6e}"
                       for net in range(4) for side in "pn")
-    return MODEL_DECK.format(corner=run["corner"], code=run["code"],
-                             temperature=run["temperature"], cards=model_cards(values),
-                             bench=bench_lines(), wires=wires, osdi=osdi, stem=stem)
+    title = title or f"kohdelay model chain at {run['corner']}, code {run['code']}"
+    return MODEL_NETLIST.format(title=title, temperature=run["temperature"],
+                                cards=model_cards(values), source=source, bench=bench_lines(),
+                                wires=wires)
+
+
+def model_deck(values, stem="model", osdi=OSDI):
+    return model_netlist(values) + "\n" + MODEL_CONTROL.format(osdi=osdi, stem=stem)
 
 
 def gd_at(sweep, mhz):

@@ -30,7 +30,6 @@ FLOOR_MARGIN_DB = 20.0
 COMPARED_MVPPD = 200
 # bench hd3 at 200 mVppd with section 1 extracted, codes 12, 17 and 7
 TRANSISTOR_HD3_DBC = {"tt": -35.2, "ss_cold": -30.8, "ff_hot": -31.4}
-SOURCE = "vsourcep srcp mid dc 0 ac 1"
 
 # array
 ARRAY_CORNER = "ss_cold"
@@ -133,14 +132,9 @@ def im3(time, vout, pair=PAIR_HZ):
 # model chain decks
 
 def chain_netlist(values, tones, title):
-    """The netlist of model.model_deck, its source carrying sine tones (amplitude a side, Hz)."""
-    text = model.model_deck(values, "chain")
-    if text.count("\n.control\n") != 1 or text.count(SOURCE + "\n") != 1:
-        raise MeasureError("the model deck has not one source line and one control block")
-    netlist = text.split("\n.control\n")[0]
-    netlist = f"* {title}\n" + netlist.split("\n", 1)[1]
+    """The model chain's netlist, its source carrying sine tones (amplitude a side, Hz)."""
     if not tones:
-        return netlist + "\n"
+        return model.model_netlist(values, title) + "\n"
 
     # tones in series from srcp down to mid, so esourcen mirrors every one
     lines, node = [], "srcp"
@@ -149,7 +143,7 @@ def chain_netlist(values, tones, title):
         after = "mid" if k == len(tones) - 1 else f"tone{k + 1}"
         lines.append(f"{name} {node} {after} dc 0{ac} sin(0 {amplitude:.6e} {hz:.6e})")
         node = after
-    return netlist.replace(SOURCE, "\n".join(lines)) + "\n"
+    return model.model_netlist(values, title, "\n".join(lines)) + "\n"
 
 
 def prepare(folder):
