@@ -83,9 +83,10 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 ## Running it
 
-On a fresh machine with the tools below, this sets up and runs the chain at the typical corner (the tone-burst and ac benches, with the drawn section 1 extracted):
+On a fresh machine with the tools below, this sets up a virtual environment with the Python packages of requirements.txt and runs the chain at the typical corner (the tone-burst and ac benches, with the drawn section 1 extracted):
 
-    python3 -m pip install numpy scipy pytest && make netlists extract && signoff sim signoff/kohdelay.toml function --corner tt && signoff sim signoff/kohdelay.toml ac --corner tt
+    python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt && export PATH=$PWD/build/venv/bin:$PATH
+    make netlists extract && signoff sim signoff/kohdelay.toml function --corner tt && signoff sim signoff/kohdelay.toml ac --corner tt
 
 This is the test command, which CI runs:
 
