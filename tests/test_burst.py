@@ -72,3 +72,15 @@ def test_command(tmp_path):
     failed = run_module("kohdelay.burst", "burst.txt", env={"SIGNOFF_DIR": str(tmp_path)})
     assert failed.returncode != 0 and failed.stdout == ""
     assert len(failed.stderr.strip().splitlines()) == 1
+
+
+def test_burst_reads_phase_delay(tmp_path):
+    # group delay 24 ns with 9 deg of extra phase lag: phase delay 25.0 ns at 25 MHz
+    step = 0.1e-9
+    time = np.arange(0, 560e-9, step)
+    vin = 0.1 * gated_tone(time, 60e-9)
+    frequency = np.fft.rfftfreq(4 * len(time), step)
+    lag = 2 * math.pi * frequency * 24e-9 + np.sign(frequency) * math.radians(9.0)
+    vout = np.fft.irfft(np.fft.rfft(vin, 4 * len(time)) * np.exp(-1j * lag))[:len(time)]
+    measured = burst.measure(write_transient(tmp_path / "burst.txt", time, vin, vout))
+    assert measured == pytest.approx(25.0, abs=0.15)
