@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kohdelay.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists model fit sections trim blocks noise-breakdown bias-mismatch crossings check test signoff clean
+.PHONY: all netlists model fit sections trim blocks noise-breakdown bias-mismatch crossings kick-nodes check test signoff clean
 
 all: netlists model
 
@@ -30,8 +30,9 @@ build/model/kohdelay.osdi: model/kohdelay.va
 fit:
 	$(PYTHON) -m kohdelay.synth
 
+# The committed sections are the second cut's, which no third-cut sizing replaces yet.
 sections:
-	$(PYTHON) -m kohdelay.sections
+	$(PYTHON) -m kohdelay.sections --second-cut
 
 # trim search at every corner, then the table that every deck includes
 trim: netlists extract
@@ -80,6 +81,16 @@ crossings: netlists
 			> build/crossings/$$bench.$$corner.log 2>&1; \
 		echo "$$bench $$corner (exit $$?): $$(head -n 1 build/crossings/$$bench.$$corner.log)"; \
 	done; done
+
+# one CMFB node kicked at a time at tt, one run each of about 10 minutes, outside CI
+KICK_CORNER ?= tt
+kick-nodes: netlists
+	@mkdir -p build/kick_nodes
+	signoff sim $(CONFIG) kick_nodes --corner $(KICK_CORNER) --out build/kick_nodes/$(KICK_CORNER) \
+		> build/kick_nodes/$(KICK_CORNER).log 2>&1; status=$$?; \
+	grep -h '^kick into' build/kick_nodes/$(KICK_CORNER)/spec/kick_nodes/$(KICK_CORNER)/command.log \
+		|| { cat build/kick_nodes/$(KICK_CORNER).log; exit 1; }; \
+	head -n 1 build/kick_nodes/$(KICK_CORNER).log; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

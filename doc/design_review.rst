@@ -192,3 +192,97 @@ run on an unmodified copy where a claim needed a simulation.
        the gate that every path crosses.
      - Rows bias_startup and bias_loop_margin at every corner.
 
+
+Review of the stable chain with section 1 drawn
+-----------------------------------------------
+
+The stable chain was read again with the calibrated synthesis model, three short runs of
+bench ota and one run of ``bash .ci/run`` on a fresh clone. The third cut that it asked for
+is only partly built: the bias and the benches changed, while the unit and the section form
+were built and measured but not put into the chain, because no sizing of either form keeps
+two thirds MIM on every node a and b with the unit reached so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D7
+     - Sections 1 and 2 were set by unit capacitance (MIM shares of 0.067 and
+       0.035 on nodes a and b), because kd_ota carried 1.5 ns of input plus
+       output capacitance per Gm, and the drawn section 1 ran 68 % slow.
+     - serious
+     - A third-cut kd_ota with 0.62 to 0.63 ns per Gm was built (short dense
+       inputs, one device and one resistor a slice), and the sizing now refuses
+       any node a or b under two thirds MIM. No sizing passes on that unit in
+       either form, so the chain keeps the second cut's unit and sections.
+     - ``make fit`` prints every node's share; doc/notes.md (kd_ota, third cut;
+       Synthesis, third cut; Synthesis, bounded wr/Q); row section_delay of
+       kd_allpass1 (pending).
+   * - D8
+     - The summing nodes carried 57 % of the noise, and the capacitively fed
+       form was expected to reach about 36 nV/rtHz at ff_hot in 37 units.
+     - serious
+     - The fed form is in kohdelay.synth beside the summing-node form. Its
+       estimate left out the next section's floating MIM, which also sits on
+       node b, so K falls near 0.5 in every section and the chain needs a gain
+       stage of about 7. Compared on the calibrated model, neither form reaches
+       the noise target, and the summing-node form is kept.
+     - The form comparison in doc/notes.md; row input_noise (pending);
+       pytest of the fed form against its analytic transfer function.
+   * - D9
+     - The output conductance rested on one cross-coupled finger of slice 0,
+       so it moved with the code and the gain fell to -3.5 dB at ff_hot.
+     - serious
+     - The third-cut unit cancels with a pair whose tail follows the load
+       current, at -3.4 to +2.7 % a side over codes 0 to 31 and the three
+       corners. It is not in the chain yet, so the chain still has the
+       second cut's finger.
+     - Bench ota (gout_pct at codes 0 and 31 and the table code); row
+       insertion_gain (pending).
+   * - D10
+     - The constant-gm bias let the units' I R fall at ss_cold, which took the
+       unit from -44.6 to -38.5 dBc under kd_bias.
+     - serious
+     - kd_bias sets the tail line by a V/R loop: an amplifier holds vcm across
+       a resistor of the units' own res_high_po strips, so every unit's tail
+       current times its degeneration is a ratio of strips times 1.05 V.
+     - Bench ota under kd_bias at the table code; row hd3 at every corner;
+       rows bias_startup and bias_loop_margin.
+   * - D11
+     - CI failed on a fresh machine because two imported packages were not
+       installed.
+     - serious
+     - requirements.txt names every package that the project imports, and
+       .ci/run installs it into a fresh virtual environment under build/ on
+       every run.
+     - ``bash .ci/run`` on a fresh clone with an empty HOME.
+   * - D12
+     - The layout was a netlist-driven generator that drew kd_ota as a 340 um
+       column.
+     - moderate
+     - None yet. The drawing is redone once the third cut's unit is in the
+       chain. Until then the drawn second-cut section stays in the chain.
+     - kd_allpass1's DRC, LVS and section_delay rows.
+   * - D13
+     - The kick bench kicked all nodes at once at the table code with the
+       input at DC.
+     - moderate
+     - Bench kick runs codes 0 and 31 with a 200 mVppd, 20 MHz tone at the
+       input, and ``make kick-nodes`` kicks one node at a time. The new bench
+       found a differential oscillation of the second-cut sections at code 31
+       under the tone.
+     - Row kick_settling (pending at code 31); pytest of the kick
+       measurement on a ringing and a settling case.
+   * - D14
+     - CI took 3947 s, with two faults aimed at the longest benches.
+     - moderate
+     - The model faults fail the model's band delay from the block runs and
+       the Verilog-A chain alone (bench model_delay), the stale code fails a
+       check of the table code and its two neighbours (bench trim_table), and
+       the CMFB fault fails the margin of one kd_cmfb loop (bench cmfb_loop).
+     - The CI time in the pending list.

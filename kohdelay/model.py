@@ -24,27 +24,45 @@ BOLTZMANN = 1.380649e-23
 CUBIC_AMPLITUDE = 0.17
 CUBIC_HZ = 20e6
 
-# section nodes, by pin or internal name, as (node, side)
+# section nodes of the summing-node form, by pin or internal name, as (node, side)
 NODES = {"inp": ("in", "p"), "inn": ("in", "n"), "ap": ("a", "p"), "an": ("a", "n"),
          "bp": ("b", "p"), "bn": ("b", "n"), "outp": ("out", "p"), "outn": ("out", "n")}
 ORDER = ("in", "a", "b", "out")
 
-# unit paths: the node pair that a group reads, the pair that it writes, and its sign
-PATHS = {
-    ("inp", "inn", "bp", "bn"): "nin",
-    ("inp", "inn", "outp", "outn"): "nd",
-    ("ap", "an", "bp", "bn"): "nab",
-    ("bp", "bn", "an", "ap"): "nba",
-    ("bp", "bn", "bn", "bp"): "nq",
-    ("bp", "bn", "outn", "outp"): "ne",
-    ("outp", "outn", "outn", "outp"): "nl",
+# Unit paths of each form: the node that a group reads, the node that it writes, and its
+# sign, as the section equations have them. In the capacitively fed form node b is the
+# output, and in the gain stage the output is the only node.
+FORM_PATHS = {
+    "summing": {("in", "b", 1): "nin", ("in", "out", 1): "nd", ("a", "b", 1): "nab",
+                ("b", "a", -1): "nba", ("b", "b", -1): "nq", ("b", "out", -1): "ne",
+                ("out", "out", -1): "nl"},
+    "fed": {("a", "b", 1): "nab", ("b", "a", -1): "nba", ("b", "b", -1): "nq",
+            ("in", "b", -1): "nqin", ("in", "a", 1): "nbain"},
+    "gain": {("in", "out", 1): "ngg", ("out", "out", -1): "ngl"},
 }
-COUNTS = ("nab", "nba", "nq", "nin", "nd", "ne", "nl")
+FORM_ORDER = {"summing": ORDER, "fed": ("in", "a", "b"), "gain": ("in", "out")}
+MODULES = {"summing": "kd_allpass_model", "fed": "kd_allpass_fed_model",
+           "gain": "kd_gain_model"}
+# each kd_cmfb's output net names the node that it senses
+SENSED = {"vcmfb_a": "a", "vcmfb_b": "b", "vcmfb_o": "out"}
+
+PATHS = {("inp", "inn", "bp", "bn"): "nin", ("inp", "inn", "outp", "outn"): "nd",
+         ("ap", "an", "bp", "bn"): "nab", ("bp", "bn", "an", "ap"): "nba",
+         ("bp", "bn", "bn", "bp"): "nq", ("bp", "bn", "outn", "outp"): "ne",
+         ("outp", "outn", "outn", "outp"): "nl"}
+COUNTS = tuple(FORM_PATHS["summing"].values())
+COUNT_KEYS = {count for paths in FORM_PATHS.values() for count in paths.values()}
 UNIT_KEYS = ("gm", "cx", "k3", "gin", "cin", "greverse", "creverse", "gout", "cout",
              "noise_factor", "gsense", "csense", "sense_noise")
-CAP_KEYS = (["c_in", "c_a", "c_b", "c_out"] + [f"c_pair_{node}" for node in ORDER]
-            + [f"c_{first}_{second}{cross}" for k, first in enumerate(ORDER)
-               for second in ORDER[k + 1:] for cross in ("", "_cross")])
+
+
+def cap_keys(order):
+    return ([f"c_{node}" for node in order] + [f"c_pair_{node}" for node in order]
+            + [f"c_{first}_{second}{cross}" for k, first in enumerate(order)
+               for second in order[k + 1:] for cross in ("", "_cross")])
+
+
+CAP_KEYS = cap_keys(ORDER)
 FOLLOWER_KEYS = ("gain", "gout", "cout", "cforward", "gin", "cin", "greverse", "creverse",
                  "noise")
 
@@ -76,37 +94,86 @@ def subcircuit(text, name):
     return body
 
 
-def unit_paths(body):
-    """Unit counts of a section from its kd_ota instances."""
-    counts = dict.fromkeys(COUNTS, 0)
+def block_form(text, cell):
+    """Form of a block and its nodes by pin or internal name, as (node, side).
+
+    The input and output are the block's first two port pairs, and nodes a and b are the
+    pairs that their kd_cmfb instances sense. Node b on the output pins is the capacitively
+    fed form, and kd_gain is the gain stage.
+    """
+    ports = runner.ports(text, cell)
+    if len(ports) < 4:
+        raise MeasureError(f"{cell}: fewer than four ports")
+    pairs = {"in": tuple(ports[0:2]), "out": tuple(ports[2:4])}
+    for line in subcircuit(text, cell).splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] == "kd_cmfb":
+            node = SENSED.get(fields[4])
+            if node is None:
+                raise MeasureError(f"{cell}: {fields[0]} drives {fields[4]}, no model node")
+            if node in ("a", "b") and node in pairs:
+                raise MeasureError(f"{cell}: two kd_cmfb on node {node}")
+            if node == "out" and tuple(fields[1:3]) != pairs["out"]:
+                raise MeasureError(f"{cell}: {fields[0]} does not sense the output pins")
+            if node != "out":
+                pairs[node] = tuple(fields[1:3])
+    if cell == "kd_gain":
+        form = "gain"
+    elif "a" not in pairs or "b" not in pairs:
+        raise MeasureError(f"{cell}: no kd_cmfb on node a or node b")
+    elif pairs["b"] == pairs["out"]:
+        form = "fed"
+        del pairs["out"]
+    else:
+        form = "summing"
+    if form == "gain" and ("a" in pairs or "b" in pairs):
+        raise MeasureError(f"{cell}: a gain stage with an inner node")
+    nodes = {}
+    for node, (positive, negative) in pairs.items():
+        if positive in nodes or negative in nodes:
+            raise MeasureError(f"{cell}: net {positive} or {negative} on two nodes")
+        nodes[positive], nodes[negative] = (node, "p"), (node, "n")
+    return form, nodes
+
+
+def unit_paths(body, form="summing", nodes=NODES):
+    """Unit counts of a block from its kd_ota instances."""
+    paths = FORM_PATHS[form]
+    counts = dict.fromkeys(paths.values(), 0)
     for line in body.splitlines():
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x") or "kd_ota" not in fields:
             continue
-        pins = tuple(fields[1:5])
-        if pins not in PATHS:
-            raise MeasureError(f"{fields[0]}: unit on {' '.join(pins)} is no path of the model")
-        counts[PATHS[pins]] += 1
+        pins = [nodes.get(pin) for pin in fields[1:5]]
+        path = None
+        if all(pins) and pins[0][0] == pins[1][0] and pins[2][0] == pins[3][0] \
+                and pins[0][1] + pins[1][1] == "pn" and pins[2][1] != pins[3][1]:
+            sign = 1 if pins[2][1] == "p" else -1
+            path = paths.get((pins[0][0], pins[2][0], sign))
+        if path is None:
+            raise MeasureError(f"{fields[0]}: unit on {' '.join(fields[1:5])} is no path of "
+                               "the model")
+        counts[path] += 1
     if not any(counts.values()):
-        raise MeasureError("no kd_ota units in the section")
+        raise MeasureError("no kd_ota units in the block")
     return counts
 
 
-def capacitance(body, mim):
-    """Per-side capacitance of a section from its capacitors and its MIM arrays to ground.
+def capacitance(body, mim, nodes=NODES):
+    """Per-side capacitance of a block from its capacitors and its MIM arrays.
 
     Returns {(node, node, same): farads} with the two sides averaged. A capacitor to any
-    net that is not a section node counts as one to ground; a MIM device between a node
+    net that is not a block node counts as one to ground; a MIM device between a node
     and another net belongs to a block (the CMFB bypass) whose own run carries it.
     """
     sums = {}
 
     def add(first, second, farads):
-        if first in NODES and second in NODES:
-            (one, side_one), (two, side_two) = sorted((NODES[first], NODES[second]))
+        if first in nodes and second in nodes:
+            (one, side_one), (two, side_two) = sorted((nodes[first], nodes[second]))
             key = (one, two, side_one == side_two)
-        elif first in NODES or second in NODES:
-            node = NODES[first if first in NODES else second][0]
+        elif first in nodes or second in nodes:
+            node = nodes[first if first in nodes else second][0]
             key = (node, "ground", True)
         else:
             return
@@ -122,7 +189,7 @@ def capacitance(body, mim):
             add(fields[1], fields[2], number(fields[3]) * number(values.get("m", "1")))
         elif kind == "x" and "sky130_fd_pr__cap_mim_m3_1" in fields:
             ends = fields[1:3]
-            if not all(end in NODES or end.lower() in ("vss", "0") for end in ends):
+            if not all(end in nodes or end.lower() in ("vss", "0") for end in ends):
                 continue
             values = parameters_of(fields[4:])
             each = mim.capacitance(number(values["w"]), number(values["l"]))
@@ -130,10 +197,10 @@ def capacitance(body, mim):
     return sums
 
 
-def section_caps(sums):
+def section_caps(sums, order=ORDER):
     """Model parameters c_* from capacitance sums. A capacitor across a pair is half in
     each side's sum, so it is added back whole."""
-    caps = dict.fromkeys(CAP_KEYS, 0.0)
+    caps = dict.fromkeys(cap_keys(order), 0.0)
     for (one, two, same), farads in sums.items():
         if two == "ground":
             caps[f"c_{one}"] += farads
@@ -141,7 +208,7 @@ def section_caps(sums):
             # p to p cannot happen; p to n is across the pair
             caps[f"c_pair_{one}"] += 2 * farads
         else:
-            first, second = sorted((one, two), key=ORDER.index)
+            first, second = sorted((one, two), key=order.index)
             caps[f"c_{first}_{second}" + ("" if same else "_cross")] += farads
     return caps
 
@@ -162,18 +229,43 @@ def pin_caps(text):
 
 
 def chain_wires(text):
-    """Per-side wire capacitance of the nets between blocks, s0 to s3."""
+    """Per-side wire capacitance of the pairs between blocks (s0 for s0p and s0n)."""
     body = subcircuit(text, "kohdelay")
     wires = {}
     for line in body.splitlines():
         fields = line.split()
         if fields and fields[0][0].lower() == "c" and fields[2].lower() == "vss":
-            match = re.fullmatch(r"s([0-3])[pn]", fields[1])
+            match = re.fullmatch(r"(\w+)[pn]", fields[1])
             if match:
-                wires.setdefault(int(match[1]), []).append(number(fields[3]))
-    if sorted(wires) != [0, 1, 2, 3] or any(len(pair) != 2 for pair in wires.values()):
-        raise MeasureError("kohdelay's wire loads are not one per side on s0 to s3")
+                wires.setdefault(match[1], []).append(number(fields[3]))
+    if not wires or any(len(pair) != 2 for pair in wires.values()):
+        raise MeasureError("kohdelay's wire loads are not one per side of each pair")
     return {net: sum(pair) / 2 for net, pair in wires.items()}
+
+
+# the model chain follows spice/kohdelay.spice
+CHAIN_CELLS = {"kd_sf_in": "follower_in", "kd_sf_out": "follower_out", "kd_gain": "gain"}
+
+
+def chain_blocks(root=ROOT):
+    """(parameter table, cell, its four signal nets) of every block of the chain, in order."""
+    _, body = runner.take((root / "spice" / "kohdelay.spice").read_text(), "kohdelay")
+    found = []
+    for line in body.splitlines()[1:-1]:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        cell = fields[-1]
+        section = re.fullmatch(r"kd_allpass(\d+)", cell)
+        table = f"section{section[1]}" if section else CHAIN_CELLS.get(cell)
+        if table:
+            found.append((table, cell, fields[1:5]))
+    tables = [table for table, _, _ in found]
+    if tables[:1] != ["follower_in"] or tables[-1:] != ["follower_out"] \
+            or not all(f"section{k}" in tables for k in SECTIONS):
+        raise MeasureError("spice/kohdelay.spice is not input follower, sections and output "
+                           "follower")
+    return found
 
 
 # block runs
@@ -273,21 +365,24 @@ def measure(folder, header, netlist, code, corner, temperature):
     pins = pin_caps(text)
     defined = runner.subcircuits(text)
     sections = {}
-    for section in SECTIONS:
-        name = f"kd_allpass{section}"
-        source = (ROOT / "spice" / f"{name}.spice").read_text()
-        counts = unit_paths(subcircuit(source, name))
-        body = subcircuit(text if name in defined else source, name)
+    for table, cell, _ in chain_blocks():
+        if table.startswith("follower"):
+            continue
+        source = (ROOT / "spice" / f"{cell}.spice").read_text()
+        form, nodes = block_form(source, cell)
+        counts = unit_paths(subcircuit(source, cell), form, nodes)
+        body = subcircuit(text if cell in defined else source, cell)
         values = {**unit_values}
         # an extracted section holds its drawn wiring in place of the units' estimates
         if "kd_ota" not in body:
             values["cin"] -= pins["in"]
             values["cout"] -= pins["out"]
-        sections[f"section{section}"] = {**counts, **values,
-                                         **section_caps(capacitance(body, mim))}
+        caps = section_caps(capacitance(body, mim, nodes), FORM_ORDER[form])
+        sections[table] = {**({} if form == "summing" else {"form": form}), **counts,
+                           **values, **caps}
 
     chain_text = (ROOT / "spice" / "kohdelay.spice").read_text()
-    wires = {f"c_s{net}": farads for net, farads in chain_wires(chain_text).items()}
+    wires = {f"c_{net}": farads for net, farads in chain_wires(chain_text).items()}
     return {"run": {"corner": corner, "code": code, "temperature": temperature},
             "chain": wires, **followers, **sections}
 
@@ -317,21 +412,31 @@ def read_parameters(path):
     except tomllib.TOMLDecodeError as error:
         raise MeasureError(f"{path}: garbled parameter file ({error})") from None
 
-    expected = {"chain": [f"c_s{net}" for net in range(4)],
-                "follower_in": FOLLOWER_KEYS, "follower_out": FOLLOWER_KEYS}
-    for section in SECTIONS:
-        expected[f"section{section}"] = COUNTS + UNIT_KEYS + tuple(CAP_KEYS)
+    expected = {"follower_in": FOLLOWER_KEYS, "follower_out": FOLLOWER_KEYS}
     run = values.get("run")
     if not isinstance(run, dict) or not isinstance(run.get("corner"), str) \
             or not isinstance(run.get("code"), int):
         raise MeasureError(f"{path}: no [run] table with corner and code")
+    # the tables and wires of the chain that spice/kohdelay.spice holds now
+    top = (ROOT / "spice" / "kohdelay.spice").read_text()
+    expected["chain"] = [f"c_{net}" for net in chain_wires(top)]
+    tables = [table for table, _, _ in chain_blocks() if not table.startswith("follower")]
+    for table in tables:
+        entries = values.get(table)
+        form = entries.get("form", "summing") if isinstance(entries, dict) else "summing"
+        if form not in FORM_PATHS or (table == "gain") != (form == "gain"):
+            raise MeasureError(f"{path}: [{table}] has no model form '{form}'")
+        keys = tuple(FORM_PATHS[form].values()) + UNIT_KEYS + tuple(cap_keys(FORM_ORDER[form]))
+        expected[table] = keys + (("form",) if form != "summing" else ())
     for table, keys in expected.items():
         entries = values.get(table)
         if not isinstance(entries, dict):
             raise MeasureError(f"{path}: no [{table}] table")
         for key in keys:
             value = entries.get(key)
-            if key in COUNTS:
+            if key == "form":
+                continue
+            if key in COUNT_KEYS:
                 if not isinstance(value, int) or isinstance(value, bool) or value < 0:
                     raise MeasureError(f"{path}: [{table}] {key} is not a unit count")
             elif not isinstance(value, (int, float)) or isinstance(value, bool) \
@@ -347,11 +452,13 @@ def read_parameters(path):
 
 def model_cards(values):
     cards = []
-    for name, kind in (("follower_in", "kd_follower_model"),
-                       ("follower_out", "kd_follower_model")):
-        cards.append(card(name, kind, values[name]))
-    for section in SECTIONS:
-        cards.append(card(f"section{section}", "kd_allpass_model", values[f"section{section}"]))
+    for table, _, _ in chain_blocks():
+        entries = dict(values[table])
+        if table.startswith("follower"):
+            kind = "kd_follower_model"
+        else:
+            kind = MODULES[entries.pop("form", "summing")]
+        cards.append(card(table, kind, entries))
     return "\n".join(cards)
 
 
@@ -386,11 +493,7 @@ esourcen srcn mid srcp mid -1
 vcommon mid 0 0
 {bench}
 
-ninput inp inn s0p s0n follower_in
-nsection1 s0p s0n s1p s1n section1
-nsection2 s1p s1n s2p s2n section2
-nsection3 s2p s2n s3p s3n section3
-noutput s3p s3n outp outn follower_out
+{blocks}
 {wires}
 """
 
@@ -413,12 +516,15 @@ def model_netlist(values, title=None, source=SOURCE):
     """The model chain without a control block; source holds the line or lines that drive
     srcp from mid."""
     run = values["run"]
-    wires = "\n".join(f"cw{net}{side} s{net}{side} 0 {values['chain'][f'c_s{net}']:.6e}"
-                      for net in range(4) for side in "pn")
+    wires = "\n".join(f"cw{net[2:]}{side} {net[2:]}{side} 0 {farads:.6e}"
+                      for net, farads in values["chain"].items() for side in "pn")
+    instances = {"follower_in": "ninput", "follower_out": "noutput"}
+    blocks = "\n".join(f"{instances.get(table, 'n' + table)} {' '.join(nets)} {table}"
+                       for table, _, nets in chain_blocks())
     title = title or f"kohdelay model chain at {run['corner']}, code {run['code']}"
     return MODEL_NETLIST.format(title=title, temperature=run["temperature"],
                                 cards=model_cards(values), source=source, bench=bench_lines(),
-                                wires=wires)
+                                blocks=blocks, wires=wires)
 
 
 def model_deck(values, stem="model", osdi=OSDI):
@@ -429,17 +535,21 @@ def gd_at(sweep, mhz):
     return float(sweep.gd_ns[sweep.index([mhz])][0])
 
 
-def simulate(folder, header, netlist, parameters):
-    """Model chain from the parameter file, then the transistor chain at the same code."""
-    values = read_parameters(parameters)
+def model_chain(folder, values):
+    """The Verilog-A chain's sweep and its input noise at 25 MHz."""
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI}: no compiled model (make model)")
-    code = values["run"]["code"]
-
     (folder / "model.sp").write_text(model_deck(values))
     log = runner.ngspice(folder, "model", "model chain: ")
     noise = figures(log, ("vn_nv",), "model chain")["vn_nv"]
-    model = acdelay.Sweep(folder / "model_ac.txt")
+    return acdelay.Sweep(folder / "model_ac.txt"), noise
+
+
+def simulate(folder, header, netlist, parameters):
+    """Model chain from the parameter file, then the transistor chain at the same code."""
+    values = read_parameters(parameters)
+    model, noise = model_chain(folder, values)
+    code = values["run"]["code"]
 
     chain = folder / "chain.spice"
     chain.write_text(runner.chain(runner.subcircuits(Path(netlist).read_text()), root=ROOT))
@@ -469,17 +579,30 @@ def corner_code(corner):
     return codes[corner]
 
 
-def run_bench(args):
+def parameters_here(command):
+    """Block runs at this corner's table code, and the parameter file in the run folder."""
     corner = runner.environment("SIGNOFF_CORNER")
     if corner not in CAP_CORNERS:
         raise MeasureError(f"unknown corner {corner}")
     temperature = float(runner.environment("SIGNOFF_TEMP"))
     folder, header, netlist = runner.bench(ROOT)
-    code = corner_code(corner)
-    values = measure(folder, header, netlist, code, corner, temperature)
-    write_parameters(folder / PARAMETERS, values, "python3 -m kohdelay.model bench")
+    values = measure(folder, header, netlist, corner_code(corner), corner, temperature)
+    write_parameters(folder / PARAMETERS, values, command)
     print(f"model parameters in {folder / PARAMETERS}", file=sys.stderr)
+    return folder, header, netlist
+
+
+def run_bench(args):
+    folder, header, netlist = parameters_here("python3 -m kohdelay.model bench")
     cli.emit(simulate(folder, header, netlist, folder / PARAMETERS))
+
+
+def run_delay(args):
+    folder, _, _ = parameters_here("python3 -m kohdelay.model delay")
+    sweep, _ = model_chain(folder, read_parameters(folder / PARAMETERS))
+    band = sweep.index(acdelay.BAND_MHZ)
+    cli.emit([("gd_25_ns", gd_at(sweep, 25.0), 4)]
+             + [("gd_ns", value, 4) for value in sweep.gd_ns[band]])
 
 
 def run_unit(args):
@@ -506,6 +629,8 @@ def main(argv):
     commands = parser.add_subparsers(dest="command", required=True, parser_class=cli.Parser)
     commands.add_parser("bench", help="block runs, parameters and both chains "
                         "(signoff command bench)").set_defaults(action=run_bench)
+    commands.add_parser("delay", help="block runs, parameters and the model chain alone, for "
+                        "its band group delay (signoff command bench)").set_defaults(action=run_delay)
     commands.add_parser("unit", help="one unit's figures (signoff command bench, for "
                         "mismatch samples)").set_defaults(action=run_unit)
     simulating = commands.add_parser("simulate", help="both chains from a parameter file")

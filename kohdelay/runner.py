@@ -85,24 +85,79 @@ def take(text, name):
 
 # the chain
 
+INCLUDE = re.compile(r"^\.include\s+spice/(\S+)\.spice\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def ports(text, name):
+    """Port names of subcircuit `name` in a netlist."""
+    _, body = take(text, name)
+    fields = body.splitlines()[0].split()[2:]
+    return [field for field in fields if "=" not in field and field.lower() != "params:"]
+
+
+def blocks(root=ROOT):
+    """The chain's own SPICE blocks as (instance, cell, {port: net}), in the order of
+    spice/kohdelay.spice: every instance whose cell has its own file in spice/."""
+    text = (root / "spice" / "kohdelay.spice").read_text()
+    _, body = take(text, "kohdelay")
+    found = []
+    for line in body.splitlines()[1:-1]:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        cell = fields[-1]
+        source = root / "spice" / f"{cell}.spice"
+        if not source.is_file():
+            continue
+        names = ports(source.read_text(), cell)
+        nets = fields[1:-1]
+        if len(nets) != len(names):
+            raise MeasureError(f"{fields[0]}: {len(nets)} nets on the {len(names)} ports of {cell}")
+        found.append((fields[0], cell, dict(zip(names, nets))))
+    if not found:
+        raise MeasureError("spice/kohdelay.spice instantiates none of the blocks in spice/")
+    return found
+
+
 def chain(defined, copies=None, root=ROOT):
-    """benches/chain.spice with absolute includes. A section that the cell netlist defines
-    (its lower-case name in `defined`) is not included again, and one in `copies` comes
-    from that file instead."""
+    """benches/chain.spice with absolute includes. A block that the cell netlist defines
+    (its lower-case name in `defined`) is not included again, and one in `copies` (by cell
+    name) comes from that file instead. A block of spice/kohdelay.spice that the chain bench
+    does not include is added before the top."""
     copies = copies or {}
     text = (root / "benches" / "chain.spice").read_text()
+    cells = [cell for _, cell, _ in blocks(root)]
     for section in SECTIONS:
-        line = f".include spice/kd_allpass{section}.spice"
-        if text.count(line) != 1:
-            raise MeasureError(f"the chain bench does not include spice/kd_allpass{section}.spice "
-                               "once")
-        if section in copies:
-            text = text.replace(line, f'.include "{copies[section]}"')
-        elif f"kd_allpass{section}" in defined:
-            text = text.replace(line, f"* kd_allpass{section} comes from the cell netlist")
-        else:
-            text = text.replace(line, f'.include "{root / "spice" / f"kd_allpass{section}.spice"}"')
-    line = ".include spice/kohdelay.spice"
-    if text.count(line) != 1:
+        if f"kd_allpass{section}" not in cells:
+            raise MeasureError(f"spice/kohdelay.spice has no kd_allpass{section}")
+    top = ".include spice/kohdelay.spice"
+    if text.count(top) != 1:
         raise MeasureError("the chain bench does not include spice/kohdelay.spice once")
-    return text.replace(line, f'.include "{root / "spice" / "kohdelay.spice"}"')
+    for cell in cells:
+        line = f".include spice/{cell}.spice"
+        if text.count(line) > 1:
+            raise MeasureError(f"the chain bench includes spice/{cell}.spice twice")
+        if line not in text:
+            text = text.replace(top, f"{line}\n{top}")
+        if cell in copies:
+            text = text.replace(line, f'.include "{copies[cell]}"')
+        elif cell in defined:
+            text = text.replace(line, f"* {cell} comes from the cell netlist")
+        else:
+            text = text.replace(line, f'.include "{root / "spice" / f"{cell}.spice"}"')
+    for cell in INCLUDE.findall(text):
+        if cell != "kohdelay":
+            raise MeasureError(f"the chain bench includes spice/{cell}.spice, which "
+                               "spice/kohdelay.spice does not use")
+
+    # A block that the top includes itself is taken in by the lines above, so the top is
+    # written out without that include, which would bring back a block replaced here.
+    own = re.compile(r"^\.include\s+\"?(?:\./)?(\w+)\.spice\"?\s*$", re.IGNORECASE | re.MULTILINE)
+    source = (root / "spice" / "kohdelay.spice").read_text()
+    included = own.findall(source)
+    for cell in included:
+        if cell not in cells:
+            raise MeasureError(f"spice/kohdelay.spice includes {cell}.spice, no block of it")
+    if not included:
+        return text.replace(top, f'.include "{root / "spice" / "kohdelay.spice"}"')
+    return text.replace(top, own.sub(lambda match: f"* {match[1]} included above", source))

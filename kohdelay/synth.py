@@ -22,6 +22,9 @@ from kohdelay.wrdata import MeasureError, read_table, resolve
 TARGET = 25e-9
 FIT_HZ = np.arange(20e6, 40e6 + 1, 0.25e6)
 BAND_HZ = np.arange(20e6, 30e6 + 1, 0.5e6)
+# Band of the capacitor refit. A fit with a ceiling on wr/Q holds only 20 to 30 MHz, and a
+# refit over 20 to 40 MHz would then pull node b down to widen the sections again.
+refit_hz = FIT_HZ
 NOISE_HZ = 25e6
 HD3_HZ = 20e6
 OUTPUT_VPPD = 0.2
@@ -49,9 +52,14 @@ SECTION_CURRENT_BUDGET = 3.9e-3
 # CMFB blocks, followers and bias at tt, for the power estimate
 OTHER_CURRENT = 1.1e-3
 
-# trim codes, and the code of the unit file's figures
+# trim codes, and the code of a unit file that does not give its own
 CODE = 14
 CODES = range(32)
+
+# How a unit file's kd_ota figures were biased: by bench ota's fixed tail current, as in
+# every file without a bias key, or by kd_bias as in the chain. Only the first takes the
+# in-situ gm scale of IN_SITU, because kd_bias already holds the tail current.
+BIASES = ("fixed_tail", "kd_bias")
 
 # The sections are sized for tt at this code. With the constant-gm reference ss_cold runs
 # 13 % short of gm, and above code 20 its unit loads leave saturation, so the delay stops
@@ -221,6 +229,99 @@ def worst_error(sections, frequency=BAND_HZ):
     return float(np.max(np.abs(gd))), float(np.max(np.abs(pd)))
 
 
+# fits with a ceiling on wr/Q
+
+# Node b's whole capacitance is Q gq/wr, and every gq unit brings its own (cin + cout) to
+# it, so the gq units alone take tau wr/Q of node b. A ceiling on every section's wr/Q is
+# how the fit leaves room for MIM there. Q is held below Q_MOST because a free fit parks a
+# spare section far out of band at a Q of 30 or more, where it does nothing.
+Q_MOST = 4.0
+FR_RANGE_HZ = (5e6, 200e6)
+START_HZ = (12e6, 20e6, 27e6, 35e6, 45e6, 60e6, 80e6)
+WIDE_HZ = FIT_HZ
+BOUNDS = (3.5e8, 3.0e8, 2.5e8, 2.0e8)
+
+
+def bounded_fit(bound, count=3, frequency=BAND_HZ, starts=START_HZ, extra=()):
+    """(fr, Q) of count ideal sections with wr/Q at most bound, minimax on group and phase
+    delay over frequency, best of a grid of starting points and of the fits in extra."""
+
+    def sections(x):
+        return tuple((math.exp(x[i]), 2 * math.pi * math.exp(x[i]) / math.exp(x[i + 1]))
+                     for i in range(0, len(x), 2))
+
+    def errors(x):
+        found = sections(x)
+        return np.concatenate(delay_errors(ideal_group_delay(frequency, found),
+                                           ideal_phase(frequency, found), frequency))
+
+    lower = np.tile([math.log(FR_RANGE_HZ[0]), math.log(2 * math.pi * FR_RANGE_HZ[0] / Q_MOST)],
+                    count)
+    upper = np.tile([math.log(FR_RANGE_HZ[1]), math.log(bound)], count)
+    grid = [np.ravel([(math.log(fr), math.log(bound * share)) for fr in frequencies])
+            for frequencies in itertools.combinations_with_replacement(starts, count)
+            for share in (1.0, 0.6)]
+    grid += [np.ravel([(math.log(fr), math.log(2 * math.pi * fr / q)) for fr, q in found])
+             for found in extra if len(found) == count]
+    best, worst = None, math.inf
+    # The box holds wr/Q but not Q itself, so a step can leave Q_MOST behind. The start
+    # stays a candidate for that case.
+    for start in grid:
+        start = np.clip(start, lower, upper)
+        for x in (start, minimax(errors, start, bounds=(lower, upper))):
+            if any(q > Q_MOST * 1.0001 for _, q in sections(x)):
+                continue
+            error = float(np.max(np.abs(errors(x))))
+            if error < worst:
+                best, worst = x, error
+    return tuple(sorted(sections(best), key=lambda section: -section[1]))
+
+
+def use_bound(bound):
+    """The bounded fit over 20 to 30 MHz, with the capacitor refit set to the same band."""
+    global refit_hz
+    refit_hz = BAND_HZ
+    return bounded_fit(bound, extra=[bounded_fit(bound, frequency=WIDE_HZ)])
+
+
+def bounded_row(sections):
+    """Worst group and phase delay errors in % over 20 to 30 and 20 to 40 MHz, the largest
+    wr/Q and the band-mean group delay."""
+    band = worst_error(sections)
+    wide = worst_error(sections, WIDE_HZ)
+    largest = max(2 * math.pi * fr / q for fr, q in sections)
+    return {"gd_pct": band[0] * 100, "pd_pct": band[1] * 100, "gd_wide_pct": wide[0] * 100,
+            "pd_wide_pct": wide[1] * 100, "bandwidth": largest, "mean_ns": band_mean(sections)}
+
+
+def explore_bounds(bounds=BOUNDS, counts=(3, 4)):
+    """For each ceiling on wr/Q, the fits over 20 to 30 MHz and over 20 to 40 MHz."""
+    rows = []
+    for count in counts:
+        for bound in bounds:
+            # the wide fit and the fit with one section fewer (the spare one parked out of
+            # band) are starts too, because the grid alone misses them at tight ceilings
+            fewer = [found + ((150e6, 2 * math.pi * 150e6 / bound),) for c, b, _, found, _ in rows
+                     if c == count - 1 and b == bound]
+            wide = bounded_fit(bound, count, WIDE_HZ, extra=fewer)
+            band = bounded_fit(bound, count, BAND_HZ, extra=fewer + [wide])
+            rows += [(count, bound, "band", band, bounded_row(band)),
+                     (count, bound, "wide", wide, bounded_row(wide))]
+    return rows
+
+
+def report_bounds(rows):
+    print("Fits with wr/Q bounded (worst error in %, 20 to 30 MHz and 20 to 40 MHz)")
+    print(f"{'sect':<5} {'wr/Q max':<9} {'fit over':<9} {'gd':>6} {'pd':>6} {'gd 40':>6} "
+          f"{'pd 40':>6}  sections (fr MHz, Q, wr/Q 1e8 rad/s)")
+    for count, bound, name, found, row in rows:
+        listed = ", ".join(f"{fr / 1e6:.1f}/{q:.3f}/{2 * math.pi * fr / q / 1e8:.2f}"
+                           for fr, q in found)
+        print(f"{count:<5} {bound:<9.2e} {name:<9} {row['gd_pct']:>6.3f} {row['pd_pct']:>6.3f} "
+              f"{row['gd_wide_pct']:>6.2f} {row['pd_wide_pct']:>6.2f}  {listed}")
+    print()
+
+
 # kit and unit data
 
 @dataclass
@@ -277,6 +378,7 @@ class Unit:
     mim: Mim = field(repr=False)
     source: str = str(UNIT_FILE)
     code: int = CODE
+    bias: str = BIASES[0]
     follower_in_ohms: float = 0.0
     follower_in_own: float = SF_IN_OWN
     follower_out_loss: float = 0.0
@@ -297,8 +399,12 @@ class Unit:
 
 
 def load_unit(corner="tt", path=UNIT_FILE, calibrated=True):
-    """The unit and follower figures of a corner at code 14, with the in-situ corrections of
-    IN_SITU unless calibrated is False."""
+    """The unit and follower figures of a corner at the file's code, with the in-situ
+    corrections of IN_SITU unless calibrated is False.
+
+    A file may say at top level or in a corner's table how its figures were taken, with
+    bias = "kd_bias" or "fixed_tail" and code = N. Without them it is read as code 14 on
+    bench ota's fixed tail, which is how the second cut's files were taken."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -327,6 +433,15 @@ def load_unit(corner="tt", path=UNIT_FILE, calibrated=True):
             raise MeasureError(f"{path}: [{corner}] {key} must be positive")
         return number
 
+    # how the figures were taken
+    bias = table.get("bias", tables.get("bias", BIASES[0]))
+    if bias not in BIASES:
+        raise MeasureError(f"{path}: [{corner}] bias {bias!r} is not one of {', '.join(BIASES)}")
+    code = table.get("code", tables.get("code", CODE))
+    if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+        raise MeasureError(f"{path}: [{corner}] code {code!r} is not a whole number from 0 to "
+                           f"{CODES[-1]}")
+
     gm = positive("gm_us") * 1e-6
     temperature, cap_corner = CORNERS[corner]
     pole = positive("follower_in_pole_mhz") * 1e6
@@ -344,11 +459,13 @@ def load_unit(corner="tt", path=UNIT_FILE, calibrated=True):
         follower_out_cin=value("follower_out_cin_ff") * 1e-15,
         # one sense resistor a side is 1/(2R) in the half-circuit equations
         cmfb_g=1 / (2 * positive("cmfb_sense_kohm") * 1e3), cmfb_c=value("cmfb_cin_ff") * 1e-15,
-        mim=read_mim(cap_corner), source=str(path),
+        mim=read_mim(cap_corner), source=str(path), code=code, bias=bias,
         follower_in_ohms=1 / (2 * math.pi * pole * (SF_IN_OWN + SF_IN_BENCH_LOAD)))
     if not calibrated:
         return unit
     node, shift, scale, ohms, own, loss = IN_SITU[corner]
+    if bias == "kd_bias":
+        scale = 1.0
     return Unit(**{**unit.__dict__, "gm": unit.gm * scale, "current": unit.current * scale,
                    "gout": unit.gout * scale + shift, "cmfb_c": unit.cmfb_c + node,
                    "follower_in_ohms": ohms, "follower_in_own": own, "follower_out_loss": loss,
@@ -981,7 +1098,7 @@ def fit_capacitors(chain, unit):
 
     def errors(x):
         apply(x)
-        return np.concatenate(chain_errors(chain, unit, FIT_HZ))
+        return np.concatenate(chain_errors(chain, unit, refit_hz))
 
     start = np.clip(np.zeros(len(totals)), lower + 1e-9, upper - 1e-9)
     start = optimize.least_squares(errors, start, bounds=(lower, upper), x_scale=0.05).x
@@ -1139,10 +1256,29 @@ def finish(choice, sections, unit):
 
 
 def ranking(sizing):
-    """Order of preference, in the order the limits were set: delay, swing, node-a
-    MIM, gain and ripple, HD3, section current, each by how far it misses in coarse steps,
-    then the worst-corner noise. Node b is left out because no unit set gives it two
-    thirds MIM with this unit."""
+    """Order of preference: the MIM share of nodes a and b first, because the rule is not
+    traded, then in the order the limits were set delay, swing, gain and ripple, HD3 and
+    section current, each by how far it misses in coarse steps, then the worst-corner
+    noise."""
+    corners = sizing.corners.values()
+    delay = max(max(c.delay_pct - DELAY_PCT for c in corners),
+                max(max(map(abs, c.pd_error_pct)) - PD_PCT for c in corners), 0)
+    swing = max(max(c.swing for c in corners) - SWING_LIMIT, 0)
+    share = max(MIM_SHARE - min(min(pair) for pair in sizing.shares), 0)
+    gain = max(max(max(abs(x) for x in c.gain_db) - GAIN_WINDOW_DB, 0)
+               + max(c.ripple_db + RIPPLE_BIAS_DB - RIPPLE_DB, 0) for c in corners)
+    hd3 = max(max(c.hd3_dbc for c in corners) - HD3_CORNER_DBC, sizing.corners["tt"].hd3_dbc
+              - HD3_TT_DBC, 0)
+    current = max(sizing.current_ma - SECTION_CURRENT_BUDGET * 1e3, 0)
+    return (math.ceil(share / 0.02), round(delay / 0.25), round(swing / 0.05),
+            round(max(gain, 0) / 0.25), round(hd3), round(current / 0.5),
+            max(sizing.noise_nv.values()))
+
+
+def second_cut_ranking(sizing):
+    """The second cut's order: delay, swing, node-a MIM, gain and ripple, HD3 and section
+    current, then noise. It left node b out, so it writes the committed sections again but
+    breaks the MIM rule."""
     corners = sizing.corners.values()
     delay = max(max(c.delay_pct - DELAY_PCT for c in corners),
                 max(max(map(abs, c.pd_error_pct)) - PD_PCT for c in corners), 0)
@@ -1158,7 +1294,8 @@ def ranking(sizing):
             max(sizing.noise_nv.values()))
 
 
-def size(unit=None, sections=None, budgets=(35, 40, 45, 50, 55, 60), most=24, tries=1):
+def size(unit=None, sections=None, budgets=(35, 40, 45, 50, 55, 60), most=24, tries=1,
+         rank=ranking):
     """Fit, screen unit counts for each budget of units, then fit and lay out the capacitors
     of the best few sets of each and keep the first by ranking.
 
@@ -1168,14 +1305,14 @@ def size(unit=None, sections=None, budgets=(35, 40, 45, 50, 55, 60), most=24, tr
     unit = unit or load_unit("tt")
     sections = sections or fit()
     fronts = screen_all(sections, unit, most)
-    found = [best for _, best in best_by_budget(fronts, sections, unit, budgets, tries)
+    found = [best for _, best in best_by_budget(fronts, sections, unit, budgets, tries, rank)
              if best is not None]
     if not found:
         raise MeasureError(f"no unit counts within {max(budgets)} units")
-    return min(found, key=ranking)
+    return min(found, key=rank)
 
 
-def best_by_budget(fronts, sections, unit, budgets, tries):
+def best_by_budget(fronts, sections, unit, budgets, tries, rank=ranking):
     """The first sizing by ranking for each budget. Where no set passes the screen of swing,
     gain and ripple, the lowest-noise sets are taken without it."""
     rows = []
@@ -1183,7 +1320,7 @@ def best_by_budget(fronts, sections, unit, budgets, tries):
         choices = (combine(fronts, unit, budget, tries)
                    or combine(fronts, unit, budget, tries, strict=False))
         sizings = [finish(choice, sections, unit) for _, _, choice in choices]
-        rows.append((budget, min(sizings, key=ranking, default=None)))
+        rows.append((budget, min(sizings, key=rank, default=None)))
     return rows
 
 
@@ -1209,6 +1346,634 @@ def screen_all(sections, unit, most):
 def tradeoff(sections, unit, budgets=(35, 41, 47, 50, 55, 60, 70), most=30, tries=1):
     """Best sizing by ranking for each unit budget, as (budget, sizing)."""
     return best_by_budget(screen_all(sections, unit, most), sections, unit, budgets, tries)
+
+
+# capacitively fed form
+
+# Each section's output is its node b. A floating MIM Cx = K Cb runs from the section input
+# to node b, gqin = K gq units feed the input into node b inverted and gbain = K gba feed it
+# into node a, so vb/vin = K (s^2 - wr/Q s + wr^2)/(s^2 + wr/Q s + wr^2).
+FED_WIRING = {
+    "gab": ("a", "b", +1),
+    "gba": ("b", "a", -1),
+    "gq": ("b", "b", -1),
+    "gqin": ("in", "b", -1),
+    "gbain": ("in", "a", +1),
+}
+FED_GROUPS = tuple(FED_WIRING)
+
+# The kit's cap_mim_m3_1 model carries no bottom-plate capacitance. We estimate it from
+# Magic's metal3 figures in the kit's tech file (12.37 aF/um2 to substrate, 40.99 aF/um of
+# perimeter) on a plate 0.14 um larger than capm on each side. It sits on the section input.
+BOTTOM_AREA_F_PER_UM2 = 12.37e-18
+BOTTOM_PERIMETER_F_PER_UM = 40.99e-18
+BOTTOM_ENCLOSURE_UM = 0.14
+
+# one MIM size for every device of the fed form, so that Cx is a whole number of devices
+FED_MIM_UM = 6.0
+
+# largest gain stage in units, and the power target of the fed sizing at tt
+GAIN_UNITS = 8
+POWER_TARGET_MW = 9.0
+
+
+def bottom_plate(width_um, length_um):
+    width, length = width_um + 2 * BOTTOM_ENCLOSURE_UM, length_um + 2 * BOTTOM_ENCLOSURE_UM
+    return BOTTOM_AREA_F_PER_UM2 * width * length + BOTTOM_PERIMETER_F_PER_UM * 2 * (width + length)
+
+
+def bottom_share(mim):
+    """Bottom-plate capacitance over the MIM capacitance of one fed-form device."""
+    return bottom_plate(FED_MIM_UM, FED_MIM_UM) / mim.capacitance(FED_MIM_UM, FED_MIM_UM)
+
+
+@dataclass(frozen=True)
+class FedCounts:
+    gab: int
+    gba: int
+    gq: int
+    gqin: int
+    gbain: int
+
+    @property
+    def total(self):
+        return sum(self.__dict__.values())
+
+    @property
+    def k(self):
+        return self.gqin / self.gq
+
+    @property
+    def matched(self):
+        """Both input terms carry the same K."""
+        return self.gqin * self.gba == self.gbain * self.gq and 0 < self.gqin < self.gq
+
+    @property
+    def input_units(self):
+        return self.gqin + self.gbain
+
+
+@dataclass(frozen=True)
+class GainCounts:
+    gg: int
+    gl: int
+
+    @property
+    def total(self):
+        return self.gg + self.gl
+
+    @property
+    def gain(self):
+        return self.gg / self.gl
+
+
+@dataclass
+class FedSection:
+    """Unit counts and MIM a side: Ca and Cb to vss, Cx floating from the input to node b."""
+    counts: FedCounts
+    mim_a: float
+    mim_b: float
+    cx: float
+    wire: float = WIRE_NODE
+
+
+@dataclass
+class FedChain:
+    """Input follower, fed sections, optional gain stage and output follower, solved as one
+    nodal network because each Cx ties a section's node b to the node b before it."""
+    sections: list
+    gain: GainCounts = None
+    wire: float = WIRE_CHAIN
+    # per side on the last node, the output follower's input unless a bench says otherwise
+    load: float = None
+
+    def node_names(self):
+        names = ["f"]
+        for k in range(1, len(self.sections) + 1):
+            names += [f"a{k}", f"b{k}"]
+        if self.gain:
+            names.append("g")
+        return names
+
+    def groups(self):
+        """(group, count, source node, target node, sign) of every unit group."""
+        found = []
+        source = "f"
+        for k, section in enumerate(self.sections, 1):
+            nodes = {"a": f"a{k}", "b": f"b{k}", "in": source}
+            for name, (start, end, sign) in FED_WIRING.items():
+                found.append((f"{name}{k}", getattr(section.counts, name), nodes[start],
+                              nodes[end], sign))
+            source = f"b{k}"
+        if self.gain:
+            found.append(("gg", self.gain.gg, source, "g", +1))
+            found.append(("gl", self.gain.gl, "g", "g", -1))
+        return found
+
+    @property
+    def output(self):
+        return "g" if self.gain else f"b{len(self.sections)}"
+
+    def parasitic(self, unit):
+        """Per-side capacitance to vss, half-circuit loss and floating capacitors, by node;
+        the MIM to vss of nodes a and b is left out."""
+        names = self.node_names()
+        capacitance = {name: unit.cmfb_c + WIRE_NODE for name in names}
+        for k, section in enumerate(self.sections, 1):
+            capacitance[f"a{k}"] = capacitance[f"b{k}"] = unit.cmfb_c + section.wire
+        loss = {name: unit.cmfb_g for name in names}
+        capacitance["f"] = unit.follower_in_own + self.wire
+        loss["f"] = 0.0
+        for k in range(1, len(self.sections)):
+            capacitance[f"b{k}"] += self.wire
+        load = unit.follower_out_cin if self.load is None else self.load
+        capacitance[self.output] += load + (self.wire if self.gain else 0.0)
+        for _, count, source, target, _ in self.groups():
+            if source in capacitance:
+                capacitance[source] += count * unit.cin
+            capacitance[target] += count * unit.cout
+            loss[target] += count * unit.gout
+        floating = []
+        source = "f"
+        for k, section in enumerate(self.sections, 1):
+            capacitance[source] += section.cx * bottom_share(unit.mim)
+            floating.append((source, f"b{k}", section.cx))
+            source = f"b{k}"
+        return capacitance, loss, floating
+
+    def capacitance(self, unit):
+        """Whole per-side capacitance of every node, the floating Cx counted on both ends."""
+        capacitance, _, floating = self.parasitic(unit)
+        for k, section in enumerate(self.sections, 1):
+            capacitance[f"a{k}"] += section.mim_a
+            capacitance[f"b{k}"] += section.mim_b
+        for start, end, value in floating:
+            capacitance[start] += value
+            capacitance[end] += value
+        return capacitance
+
+    def matrices(self, unit, frequency):
+        names = self.node_names()
+        index = {name: k for k, name in enumerate(names)}
+        capacitance, loss, floating = self.parasitic(unit)
+        for k, section in enumerate(self.sections, 1):
+            capacitance[f"a{k}"] += section.mim_a
+            capacitance[f"b{k}"] += section.mim_b
+        frequency = np.asarray(frequency, dtype=float)
+        s = 2j * np.pi * frequency
+        y = np.zeros((len(s), len(names), len(names)), dtype=complex)
+        for name in names:
+            y[:, index[name], index[name]] += s * capacitance[name] / 2 + loss[name]
+        out = index[self.output]
+        if self.load is None:
+            y[:, out, out] += unit.follower_out_loss * (frequency / NOISE_HZ)**2
+        for start, end, value in floating:
+            i, j = index[start], index[end]
+            y[:, i, i] += s * value / 2
+            y[:, j, j] += s * value / 2
+            y[:, i, j] -= s * value / 2
+            y[:, j, i] -= s * value / 2
+        for _, count, source, target, sign in self.groups():
+            y[:, index[target], index[source]] -= sign * count * unit.gm
+        # the input follower as a Thevenin source of its gain behind its output resistance
+        conductance = 1 / (2 * unit.follower_in_ohms)
+        y[:, 0, 0] += conductance
+        drive = np.zeros(len(names))
+        drive[0] = unit.follower_in_gain * conductance
+        return y, drive, index
+
+    def nodes(self, unit, frequency):
+        """Every node voltage for 1 V at the chain input, as (frequency, node)."""
+        y, drive, _ = self.matrices(unit, frequency)
+        return np.linalg.solve(y, np.broadcast_to(drive, (len(y), len(drive)))[..., None])[..., 0]
+
+    def response(self, unit, frequency):
+        index = self.node_names().index(self.output)
+        return self.nodes(unit, frequency)[:, index] * unit.follower_out(frequency)
+
+    def delays(self, unit, frequency):
+        return Chain.delays(self, unit, frequency)
+
+    def stage_gains(self, unit, frequency):
+        """Each section's node b over its input, and the gain stage's output over its input."""
+        voltages = self.nodes(unit, frequency)
+        names = self.node_names()
+        previous = voltages[:, 0]
+        gains = []
+        for k in range(1, len(self.sections) + 1):
+            here = voltages[:, names.index(f"b{k}")]
+            gains.append(here / previous)
+            previous = here
+        if self.gain:
+            gains.append(voltages[:, names.index("g")] / previous)
+        return gains
+
+    def shares(self, unit):
+        """MIM (to vss and floating) over the whole capacitance of each node a and b."""
+        whole = self.capacitance(unit)
+        found = []
+        for k, section in enumerate(self.sections, 1):
+            floating_b = section.cx + (self.sections[k].cx if k < len(self.sections) else 0.0)
+            found.append((section.mim_a / whole[f"a{k}"],
+                          (section.mim_b + floating_b) / whole[f"b{k}"]))
+        return found
+
+    def noise_parts(self, unit, frequency=NOISE_HZ):
+        """Input-referred PSD (V^2/Hz) of the source, the followers, each section's own nodes
+        and the gain stage."""
+        y, drive, index = self.matrices(unit, [frequency])
+        inverse = np.linalg.inv(y[0])
+        out = index[self.output]
+        gain = abs((inverse @ drive)[out])
+        current = dict.fromkeys(index, 0.0)
+        for name in index:
+            if name != "f":
+                current[name] += unit.kt4 * unit.cmfb_g
+        for _, count, _, target, _ in self.groups():
+            current[target] += unit.kt4 * unit.noise_factor * count * unit.gm
+        parts = {"source": unit.kt4 * 2 * SOURCE_OHMS, "input_followers": unit.follower_in_noise**2}
+        for name, value in current.items():
+            key = "gain_stage" if name == "g" else f"section{name[1:]}" if name != "f" else None
+            if key:
+                parts[key] = parts.get(key, 0.0) + abs(inverse[out, index[name]])**2 * value / gain**2
+        parts["output_followers"] = (unit.follower_out_noise / gain)**2
+        return parts
+
+    def input_noise(self, unit, frequency=NOISE_HZ):
+        return math.sqrt(sum(self.noise_parts(unit, frequency).values()))
+
+    def own_noise(self, unit, section, frequency=NOISE_HZ):
+        """PSD (V^2/Hz) at node b of one section from its own units and CMFB sense."""
+        y, _, index = self.matrices(unit, [frequency])
+        inverse = np.linalg.inv(y[0])
+        observe = index[f"b{section}"]
+        current = {f"a{section}": unit.kt4 * unit.cmfb_g, f"b{section}": unit.kt4 * unit.cmfb_g}
+        for _, count, _, target, _ in self.groups():
+            if target in current:
+                current[target] += unit.kt4 * unit.noise_factor * count * unit.gm
+        return float(sum(abs(inverse[observe, index[name]])**2 * value
+                         for name, value in current.items()))
+
+    def hd3(self, unit, frequency=HD3_HZ, output_vppd=OUTPUT_VPPD):
+        """HD3 (dBc) at output_vppd out from every unit's cubic current."""
+        y1, drive, index = self.matrices(unit, [frequency])
+        voltages = np.linalg.solve(y1[0], drive)
+        level = output_vppd / 2 / abs(voltages[index[self.output]] * unit.follower_out([frequency])[0])
+        voltages = voltages * level
+        y3, _, _ = self.matrices(unit, [3 * frequency])
+        to_output = np.linalg.inv(y3[0])[index[self.output]] * unit.follower_out([3 * frequency])[0]
+        cubic = -4 * 10**(unit.hd3_dbc / 20) / (unit.hd3_vppd / 2)**2 * unit.gm
+        harmonic = 0j
+        for _, count, source, target, sign in self.groups():
+            harmonic += to_output[index[target]] * sign * count * cubic / 4 * voltages[index[source]]**3
+        return 20 * math.log10(abs(harmonic) / (output_vppd / 2))
+
+    def swings(self, unit, frequency=BAND_HZ):
+        """Largest voltage over the chain output, in the band, of every node a unit reads."""
+        voltages = np.abs(self.nodes(unit, frequency))
+        output = np.abs(self.response(unit, frequency))
+        read = {source for _, _, source, _, _ in self.groups()}
+        return {name: float(np.max(voltages[:, k] / output))
+                for k, name in enumerate(self.node_names()) if name in read}
+
+    @property
+    def units(self):
+        return sum(s.counts.total for s in self.sections) + (self.gain.total if self.gain else 0)
+
+
+def ideal_fed_totals(counts, fr, q, unit):
+    """Per-side whole capacitance of nodes a and b that gives fr and Q with lossless units."""
+    wr = 2 * np.pi * fr
+    cb = 2 * q * counts.gq * unit.gm / wr
+    ca = 4 * counts.gab * counts.gba * unit.gm**2 / (wr**2 * cb)
+    return ca, cb
+
+
+def fed_chain_for(counts, totals, unit, gain=None):
+    """A chain whose nodes a and b hold the given whole capacitance at this unit, Cx being
+    K of node b's whole capacitance (floating capacitors on both of its ends included)."""
+    chain = FedChain([FedSection(c, 0.0, 0.0, 0.0) for c in counts], gain)
+    set_fed_totals(chain, totals, unit)
+    return chain
+
+
+def set_fed_totals(chain, totals, unit):
+    for section, (_, cb) in zip(chain.sections, totals):
+        section.cx = section.counts.k * cb
+    capacitance, _, floating = chain.parasitic(unit)
+    for k, (section, (ca, cb)) in enumerate(zip(chain.sections, totals), 1):
+        onward = chain.sections[k].cx if k < len(chain.sections) else 0.0
+        section.mim_a = ca - capacitance[f"a{k}"]
+        section.mim_b = cb - capacitance[f"b{k}"] - section.cx - onward
+
+
+def fed_totals(chain, unit):
+    whole = chain.capacitance(unit)
+    return [(whole[f"a{k}"], whole[f"b{k}"]) for k in range(1, len(chain.sections) + 1)]
+
+
+def fit_fed(chain, unit, only_a=False):
+    """Refit the whole capacitance of every node a and b (or of node a alone) so that the
+    chain, followers included, holds 25 ns from 20 to 40 MHz."""
+    totals = np.array(fed_totals(chain, unit))
+    fixed_b = totals[:, 1].copy()
+
+    def apply(x):
+        values = totals * np.exp(x.reshape(-1, 2 if not only_a else 1))
+        if only_a:
+            values = np.stack([values[:, 0], fixed_b], axis=1)
+            for k, section in enumerate(chain.sections, 1):
+                whole = chain.capacitance(unit)
+                section.mim_a += values[k - 1, 0] - whole[f"a{k}"]
+        else:
+            set_fed_totals(chain, values, unit)
+
+    def errors(x):
+        apply(x)
+        return np.concatenate(chain_errors(chain, unit, refit_hz))
+
+    size = len(totals) * (1 if only_a else 2)
+    best = optimize.least_squares(errors, np.zeros(size), bounds=(-0.7, 0.7), x_scale=0.05).x
+    apply(best)
+    return chain
+
+
+def fed_arrays(chain, unit):
+    """Lay the fed chain out in devices of one MIM size: Cx in whole devices, rounded, then
+    node b's MIM to vss set so that Cx is exactly K of node b, and node a refitted."""
+    device = unit.mim.capacitance(FED_MIM_UM, FED_MIM_UM)
+    for section in chain.sections:
+        section.cx = max(1, round(section.cx / device)) * device
+    for _ in range(3):
+        whole = chain.capacitance(unit)
+        for k, section in enumerate(chain.sections, 1):
+            section.mim_b += section.cx / section.counts.k - whole[f"b{k}"]
+    fit_fed(chain, unit, only_a=True)
+    arrays = []
+    for section in chain.sections:
+        least = unit.mim.capacitance(MIM_LEAST_UM, FED_MIM_UM)
+        a = mim_array(max(section.mim_a, least), unit.mim, FED_MIM_UM)
+        b = mim_array(max(section.mim_b, least), unit.mim, FED_MIM_UM)
+        x = MimArray(round(section.cx / device), FED_MIM_UM, FED_MIM_UM, 0.0)
+        arrays.append((a, b, x))
+        section.mim_a, section.mim_b = a.capacitance(unit.mim), b.capacitance(unit.mim)
+    return arrays
+
+
+def fed_candidates(most=12):
+    """Unit counts of one fed section: K = n/d with gq = j d, gqin = j n, gba = i d,
+    gbain = i n."""
+    found = set()
+    for d in range(2, 7):
+        for n in range(1, d):
+            for j, i in itertools.product((1, 2), (1, 2)):
+                for gab in range(1, 9):
+                    counts = FedCounts(gab, i * d, j * d, j * n, i * n)
+                    if counts.total <= most:
+                        found.add(counts)
+    return sorted(found, key=lambda c: (c.total, -c.k))
+
+
+def fed_section_screen(counts, fr, q, unit, load):
+    """Ideal totals, MIM left for node a and for node b to vss, and input-referred noise
+    PSD at 25 MHz of one section alone, with `load` a side on node b from the next stage
+    (its input units, its Cx and that Cx's bottom plate)."""
+    ca, cb = ideal_fed_totals(counts, fr, q, unit)
+    base = unit.cmfb_c + WIRE_NODE
+    parasitic_a = counts.gab * unit.cin + (counts.gba + counts.gbain) * unit.cout + base
+    parasitic_b = ((counts.gba + counts.gq) * unit.cin + (counts.gab + counts.gq + counts.gqin)
+                   * unit.cout + base + load)
+    s = 2j * np.pi * NOISE_HZ
+    node_a = s * ca / 2 + (counts.gba + counts.gbain) * unit.gout
+    node_b = s * cb / 2 + counts.gq * unit.gm
+    determinant = node_a * node_b + counts.gab * counts.gba * unit.gm**2
+    kf = unit.kt4 * unit.noise_factor * unit.gm
+    psd = ((abs(node_a / determinant)**2 * (counts.gab + counts.gq + counts.gqin)
+            + abs(counts.gab * unit.gm / determinant)**2 * (counts.gba + counts.gbain)) * kf
+           / counts.k**2)
+    return ca - parasitic_a, cb * (1 - counts.k) - parasitic_b, ca, cb, psd
+
+
+@dataclass
+class FedRow:
+    counts: FedCounts
+    ca: float
+    cb: float
+    psd: float
+
+    @property
+    def cx(self):
+        return self.counts.k * self.cb
+
+
+def fed_rows(sections, unit, most, keep):
+    """Each section's unit counts with node a at two thirds MIM or more before any load on
+    node b, the lowest-noise few for each K and unit count."""
+    found = []
+    for fr, q in sections:
+        rows = {}
+        for counts in fed_candidates(most):
+            mim_a, _, ca, cb, psd = fed_section_screen(counts, fr, q, unit, 0.0)
+            if mim_a < MIM_SHARE * ca or psd <= 0:
+                continue
+            rows.setdefault((counts.k, counts.total), []).append(FedRow(counts, ca, cb, psd))
+        found.append([row for group in rows.values()
+                      for row in sorted(group, key=lambda r: r.psd)[:keep]])
+    return found
+
+
+def fed_combinations(sections, unit, most=12, keep=2, rule=True):
+    """Combinations of the three sections whose node b keeps room for its MIM to vss and
+    two thirds MIM with the next stage's inputs and Cx on it, as (rough input-referred
+    PSD, counts, gain stage), lowest first. With rule False neither is asked, which only a
+    trial netlist may use."""
+    rows = fed_rows(sections, unit, most, keep)
+    share = bottom_share(unit.mim)
+    gain_load = 2 * unit.cin + WIRE_CHAIN
+
+    def room(row, load, onward):
+        _, mim_b, _, cb, _ = fed_section_screen(row.counts, *sections[index_of[id(row)]], unit, load)
+        return not rule or (mim_b >= 0 and mim_b + row.cx + onward >= MIM_SHARE * cb)
+
+    index_of = {id(row): k for k, group in enumerate(rows) for row in group}
+    found = []
+    for third in rows[2]:
+        if not room(third, gain_load, 0.0):
+            continue
+        for second in rows[1]:
+            load = third.counts.input_units * unit.cin + WIRE_CHAIN + third.cx * (1 + share)
+            if not room(second, load, third.cx):
+                continue
+            for first in rows[0]:
+                load = second.counts.input_units * unit.cin + WIRE_CHAIN + second.cx * (1 + share)
+                if not room(first, load, second.cx):
+                    continue
+                counts = (first.counts, second.counts, third.counts)
+                gain = fed_gain_for(counts, unit)
+                units = sum(c.total for c in counts) + gain.total
+                if rule and (units * unit.current + OTHER_CURRENT) * 1e3 * SUPPLY > POWER_TARGET_MW:
+                    continue
+                k1, k2 = first.counts.k, second.counts.k
+                rough = first.psd + second.psd / k1**2 + third.psd / (k1 * k2)**2
+                found.append((rough, counts, gain))
+    found.sort(key=lambda row: row[0])
+    return found
+
+
+@dataclass
+class FedSizing:
+    sections: tuple
+    counts: tuple
+    gain: GainCounts
+    arrays: list
+    chain: FedChain
+    unit: Unit
+    figures: dict = field(default_factory=dict)
+    corners: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
+
+
+def fed_trim(sizing, unit_file, corner):
+    """Code whose band-mean group delay is closest to 25 ns at a corner, with the chain."""
+    base = load_unit(corner, unit_file)
+    best = None
+    for code in CODES:
+        unit = at_code(base, code)
+        chain = fed_chain_from_arrays(sizing, unit)
+        gd, _ = chain.delays(unit, BAND_HZ)
+        distance = abs(float(np.mean(gd)) - TARGET)
+        if best is None or distance < best[0] - 1e-15:
+            best = (distance, code, unit, chain)
+        elif distance > best[0] + 0.5e-9:
+            break
+    return best[1:]
+
+
+def fed_chain_from_arrays(sizing, unit):
+    return FedChain([FedSection(c, a.capacitance(unit.mim), b.capacitance(unit.mim),
+                                x.capacitance(unit.mim))
+                     for c, (a, b, x) in zip(sizing.counts, sizing.arrays)], sizing.gain)
+
+
+def fed_figures(chain, unit):
+    gd, pd = chain.delays(unit, BAND_HZ)
+    gain = 20 * np.log10(np.abs(chain.response(unit, BAND_HZ)))
+    pd_error = (pd - gd) / gd * 100
+    return {"code": unit.code, "gd_ns": (float(gd.min() * 1e9), float(gd.max() * 1e9)),
+            "delay_pct": float(np.max(np.abs(gd / TARGET - 1)) * 100),
+            "pd_error_pct": float(np.max(np.abs(pd_error))),
+            "gain_db": (float(gain.min()), float(gain.max())), "ripple_db": float(np.ptp(gain)),
+            "swing": max(chain.swings(unit).values()), "noise_nv": chain.input_noise(unit) * 1e9,
+            "hd3_dbc": chain.hd3(unit)}
+
+
+def fed_evaluate(sizing, unit_file):
+    chain, unit = sizing.chain, sizing.unit
+    sizing.figures = fed_figures(chain, unit)
+    sizing.figures["shares"] = chain.shares(unit)
+    sizing.figures["k"] = [s.counts.k for s in chain.sections]
+    sizing.figures["units"] = chain.units
+    sizing.figures["current_ma"] = chain.units * unit.current * 1e3
+    sizing.figures["power_mw"] = (sizing.figures["current_ma"] + OTHER_CURRENT * 1e3) * SUPPLY
+    sizing.figures["parts"] = {name: math.sqrt(v) * 1e9 for name, v in chain.noise_parts(unit).items()}
+    sizing.figures["swings"] = chain.swings(unit)
+    sizing.corners = {}
+    for corner in CORNERS:
+        code, corner_unit, corner_chain = fed_trim(sizing, unit_file, corner)
+        sizing.corners[corner] = fed_figures(corner_chain, corner_unit)
+    sizing.misses = fed_misses(sizing)
+    return sizing
+
+
+def fed_misses(sizing):
+    found = []
+    for corner, c in sizing.corners.items():
+        if c["delay_pct"] > DELAY_PCT:
+            found.append(f"delay error {c['delay_pct']:.2f} % at {corner}")
+        if c["pd_error_pct"] > PD_PCT:
+            found.append(f"phase delay {c['pd_error_pct']:.2f} % off at {corner}")
+        low, high = c["gain_db"]
+        if low < -GAIN_WINDOW_DB or high > GAIN_WINDOW_DB:
+            found.append(f"gain {low:.2f} to {high:.2f} dB at {corner}")
+        if c["ripple_db"] > RIPPLE_DB:
+            found.append(f"ripple {c['ripple_db']:.2f} dB at {corner}")
+        if c["hd3_dbc"] > (HD3_TT_DBC if corner == "tt" else HD3_CORNER_DBC):
+            found.append(f"HD3 {c['hd3_dbc']:.1f} dBc at {corner}")
+        if c["swing"] > SWING_LIMIT:
+            found.append(f"swing {c['swing']:.2f} at {corner}")
+    for k, (a, b) in enumerate(sizing.figures["shares"], 1):
+        for node, share in (("a", a), ("b", b)):
+            if share < MIM_SHARE - 1e-3:
+                found.append(f"MIM share {share:.2f} on node {node} of section {k}")
+    if sizing.figures["power_mw"] > POWER_TARGET_MW:
+        found.append(f"power {sizing.figures['power_mw']:.2f} mW")
+    worst = max(c["noise_nv"] for c in sizing.corners.values())
+    if worst > NOISE_TARGET_NV:
+        found.append(f"noise {worst:.1f} nV/rtHz")
+    return found
+
+
+def fed_gain_for(counts, unit):
+    """The gain stage that makes up the sections' K and the followers' loss, in units of
+    at most GAIN_UNITS in all."""
+    loss = unit.follower_in_gain * unit.follower_out_gain * np.prod([c.k for c in counts])
+    best = None
+    for gg in range(1, GAIN_UNITS):
+        for gl in range(1, GAIN_UNITS - gg + 1):
+            error = abs(math.log(gg / gl * loss))
+            if best is None or error < best[0] - 1e-9:
+                best = (error, GainCounts(gg, gl))
+    return best[1]
+
+
+def fed_trial(counts, sections, unit, gain=None):
+    """A fed chain of these counts whose node capacitance is fitted to 25 ns at the unit,
+    with its gain stage."""
+    gain = gain or fed_gain_for(counts, unit)
+    totals = [ideal_fed_totals(c, fr, q, unit) for c, (fr, q) in zip(counts, sections)]
+    chain = fit_fed(fed_chain_for(counts, totals, unit, gain), unit)
+    return chain, gain
+
+
+def fed_size(unit, sections, unit_file, most=12, tries=30, rule=True):
+    """Fit the lowest-noise combinations of the screen and keep the quietest one that keeps
+    MIM to vss at or above zero and two thirds MIM on every node a and b after the fit;
+    None where no combination does. With rule False the quietest fitted combination is
+    kept whatever its MIM, and MIM below zero is cut to the least device, for a trial
+    netlist only."""
+    # each section's node b also holds the next one's Cx, so the order of the sections matters
+    found = []
+    for order in itertools.permutations(sections):
+        found += [(rough, order, counts, gain)
+                  for rough, counts, gain in fed_combinations(order, unit, most, rule=rule)]
+    found.sort(key=lambda row: row[0])
+    best = None
+    for _, order, counts, gain in found[:tries]:
+        chain, gain = fed_trial(counts, order, unit, gain)
+        if rule:
+            if any(s.mim_a < 0 or s.mim_b < 0 for s in chain.sections):
+                continue
+            if min(min(pair) for pair in chain.shares(unit)) < MIM_SHARE:
+                continue
+        gd, _ = chain_errors(chain, unit, BAND_HZ)
+        if float(np.max(np.abs(gd))) * 100 > DELAY_PCT:
+            continue
+        noise = chain.input_noise(unit)
+        if best is None or noise < best[0]:
+            best = (noise, order, counts, gain)
+    if best is None:
+        return None
+    _, order, counts, gain = best
+    chain, gain = fed_trial(counts, order, unit, gain)
+    room = [(s.mim_a, s.mim_b) for s in chain.sections]
+    arrays = fed_arrays(chain, unit)
+    sizing = fed_evaluate(FedSizing(order, counts, gain, arrays, chain, unit), unit_file)
+    for k, (mim_a, mim_b) in enumerate(room, 1):
+        for node, value in (("a", mim_a), ("b", mim_b)):
+            if value < 0:
+                sizing.misses.insert(0, f"node {node} of section {k} holds {-value * 1e15:.0f} fF "
+                                        "more than it wants before any MIM to vss")
+    return sizing
 
 
 # report
@@ -1307,6 +2072,92 @@ def report(sizing, hand, unit_file, trade=()):
     cli.emit(figures)
 
 
+def summing_row(sizing):
+    corners = sizing.corners.values()
+    return {
+        "noise_tt": sizing.noise_nv["tt"], "noise_ff_hot": sizing.noise_nv["ff_hot"],
+        "units": sizing.units, "power_mw": sizing.power_mw,
+        "shares": sizing.shares,
+        "gain_db": (min(c.gain_db[0] for c in corners), max(c.gain_db[1] for c in corners)),
+        "swing": max(c.swing for c in corners),
+        "k": [c.k for c in sizing.counts], "gain_stage": "none",
+    }
+
+
+def fed_row(sizing):
+    figures, corners = sizing.figures, sizing.corners.values()
+    return {
+        "noise_tt": sizing.corners["tt"]["noise_nv"], "noise_ff_hot": sizing.corners["ff_hot"]["noise_nv"],
+        "units": figures["units"], "power_mw": figures["power_mw"], "shares": figures["shares"],
+        "gain_db": (min(c["gain_db"][0] for c in corners), max(c["gain_db"][1] for c in corners)),
+        "swing": max(c["swing"] for c in corners),
+        "k": figures["k"], "gain_stage": f"{sizing.gain.gg}/{sizing.gain.gl}",
+    }
+
+
+def report_forms(rows, unit):
+    """The form comparison: one line a form, then every node's MIM share."""
+    loss = 20 * math.log10(unit.follower_in_gain * unit.follower_out_gain)
+    print(f"Form comparison (follower loss {loss:.2f} dB at tt, code {unit.code})")
+    print("form                 noise tt  noise ff_hot  units  power (mW)  gain (dB)        "
+          "swing  K                    gain stage")
+    for name, row in rows:
+        if row is None:
+            print(f"{name:<20} no sizing keeps MIM at two thirds or more of every node a and b")
+            continue
+        k = " ".join(f"{value:.3f}" for value in row["k"])
+        print(f"{name:<20} {row['noise_tt']:<9.1f} {row['noise_ff_hot']:<13.1f} {row['units']:<6} "
+              f"{row['power_mw']:<11.2f} {row['gain_db'][0]:+.2f} to {row['gain_db'][1]:<+7.2f} "
+              f"{row['swing']:<6.2f} {k:<20} {row['gain_stage']}")
+    print("MIM share of every node a and b")
+    for name, row in rows:
+        if row is not None:
+            shares = "  ".join(f"{k}{node} {share:.2f}" for k, pair in enumerate(row["shares"], 1)
+                               for node, share in zip("ab", pair))
+            print(f"  {name:<18} {shares}")
+    print()
+
+
+def meets_mim_rule(shares):
+    """MIM is at least two thirds of every node a and b."""
+    return min(min(pair) for pair in shares) >= MIM_SHARE
+
+
+def emit_fed(sizing):
+    figures = [(f"fed_mim_share_{k}{node}", share, 3)
+               for k, pair in enumerate(sizing.figures["shares"], 1)
+               for node, share in zip("ab", pair)]
+    figures += [(f"fed_k_{k}", value, 3) for k, value in enumerate(sizing.figures["k"], 1)]
+    figures += [("fed_gain_stage", sizing.gain.gain, 3), ("fed_units", sizing.figures["units"], 0),
+                ("fed_power_mw", sizing.figures["power_mw"], 3)]
+    figures += [(f"fed_noise_nv_{corner}", c["noise_nv"], 2) for corner, c in sizing.corners.items()]
+    cli.emit(figures)
+
+
+def report_fed(sizing, title):
+    """Counts, capacitors, noise parts and corners of a fed-form sizing."""
+    unit = sizing.unit
+    print(title)
+    print("section  fr (MHz)  Q      Gab Gba Gq  Gqin Gbain  K      Ca a side          "
+          "Cb to vss          Cx")
+    for k, (counts, (a, b, x)) in enumerate(zip(sizing.counts, sizing.arrays), 1):
+        fr, q = sizing.sections[k - 1]
+        print(f"{k:<8} {fr / 1e6:<9.2f} {q:<6.3f} {counts.gab:<3} {counts.gba:<3} {counts.gq:<3} {counts.gqin:<4} "
+              f"{counts.gbain:<6} {counts.k:<6.3f} {a.describe():<18} {b.describe():<18} "
+              f"{x.describe()}")
+    print(f"gain stage: {sizing.gain.gg} input units over {sizing.gain.gl} load units")
+    print("noise at 25 MHz, tt (nV/rtHz): " + ", ".join(
+        f"{name} {value:.1f}" for name, value in sizing.figures["parts"].items()))
+    print("corner   code  gd (ns)          pd-gd (%)  gain (dB)        ripple  swing  noise   HD3")
+    for corner, c in sizing.corners.items():
+        print(f"{corner:<8} {c['code']:<5} {c['gd_ns'][0]:.2f} to {c['gd_ns'][1]:<6.2f} "
+              f"{c['pd_error_pct']:<10.2f} {c['gain_db'][0]:+.2f} to {c['gain_db'][1]:<+7.2f} "
+              f"{c['ripple_db']:<7.2f} {c['swing']:<6.2f} {c['noise_nv']:<7.1f} {c['hd3_dbc']:.1f}")
+    for miss in sizing.misses:
+        print(f"Misses: {miss}")
+    print()
+
+
 # calibration against the block bench of the sections
 
 NETLIST_UNIT = re.compile(r"^x(gab|gba|gq|gin|gd|ge|gl)\d+\s.*\bkd_ota\s*$")
@@ -1386,7 +2237,7 @@ def own_noise(values, prefix):
     return sum(values[name]**2 for name in own)
 
 
-def calibrate(corner, code, folder):
+def calibrate(corner, code, folder, netlists=None):
     """Model against bench for each section alone: gain at 20, 25 and 30 MHz, group delay,
     input follower lag, node swings and own noise at 25 MHz. The model is given with the
     block figures alone (raw) and with the in-situ corrections (calibrated); gm_scale is
@@ -1396,7 +2247,8 @@ def calibrate(corner, code, folder):
 
     models = {"raw": at_code(load_unit(corner, calibrated=False), code),
               "calibrated": at_code(load_unit(corner), code)}
-    drawn = [read_section(ROOT / "spice" / f"kd_allpass{k}.spice") for k in (1, 2, 3)]
+    netlists = Path(netlists) if netlists else ROOT / "spice"
+    drawn = [read_section(netlists / f"kd_allpass{k}.spice") for k in (1, 2, 3)]
     figures = []
     for k in (1, 2, 3):
         data = read_table(Path(folder) / f"section{k}_ac.txt", 12, 11)
@@ -1448,6 +2300,117 @@ def calibrate(corner, code, folder):
     cli.emit(figures)
 
 
+# the fed form as its netlists hold it
+
+NETLIST_FED_UNIT = re.compile(r"^x(gab|gba|gq|gqin|gbain)\d+\s.*\bkd_ota\s*$")
+NETLIST_FED_MIM = re.compile(r"^xc([abx])([pn])\d+\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1"
+                             r"\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$")
+NETLIST_FED_WIRE = re.compile(r"^cw([abx])([pn])\s+\S+\s+\S+\s+([0-9.]+)f\s*$")
+NETLIST_GAIN_UNIT = re.compile(r"^x(gg|gl)\d+\s.*\bkd_ota\s*$")
+
+
+def read_fed_section(path, mim):
+    """A fed section netlist as a FedSection: unit counts, MIM a side on a, b and Cx."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    counts = dict.fromkeys(FED_GROUPS, 0)
+    devices = {(node, side): [] for node in "abx" for side in "pn"}
+    wires = {}
+    for line in path.read_text().splitlines():
+        if match := NETLIST_FED_UNIT.match(line):
+            counts[match[1]] += 1
+        elif match := NETLIST_FED_MIM.match(line):
+            devices[(match[1], match[2])].append((float(match[3]), float(match[4])))
+        elif match := NETLIST_FED_WIRE.match(line):
+            wires[(match[1], match[2])] = float(match[3]) * 1e-15
+        elif line.startswith(("x", "c")) and not line.startswith("xcmfb_"):
+            raise MeasureError(f"{path}: unread device line '{line}'")
+    if not all(counts.values()):
+        raise MeasureError(f"{path}: a unit group is missing ({counts})")
+    found = FedCounts(**counts)
+    if not found.matched:
+        raise MeasureError(f"{path}: gqin/gq and gbain/gba differ ({counts})")
+    for node in "abx":
+        if sorted(devices[(node, "p")]) != sorted(devices[(node, "n")]) or not devices[(node, "p")]:
+            raise MeasureError(f"{path}: MIM {node} is missing or unequal between sides")
+    node_wires = {value for (node, _), value in wires.items() if node in "ab"}
+    if len(node_wires) != 1 or len(wires) != 6:
+        raise MeasureError(f"{path}: wire loads {wires} are not one value on a and b and a "
+                           "bottom-plate load on each input")
+    value = {node: sum(mim.capacitance(w, l) for w, l in devices[(node, "p")]) for node in "abx"}
+    return FedSection(found, value["a"], value["b"], value["x"], next(iter(node_wires)))
+
+
+def read_gain(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    counts = {"gg": 0, "gl": 0}
+    for line in path.read_text().splitlines():
+        if match := NETLIST_GAIN_UNIT.match(line):
+            counts[match[1]] += 1
+    if not all(counts.values()):
+        raise MeasureError(f"{path}: no gg or no gl units ({counts})")
+    return GainCounts(**counts)
+
+
+def drawn_fed(unit, folder=None):
+    """The three fed sections and the gain stage of spice/ (or of folder) at this unit."""
+    folder = Path(folder) if folder else ROOT / "spice"
+    sections = [read_fed_section(folder / f"kd_allpass{k}.spice", unit.mim) for k in (1, 2, 3)]
+    return sections, read_gain(folder / "kd_gain.spice")
+
+
+def calibrate_fed(corner, code, folder, netlists=None):
+    """Model against bench section_alone for each fed section with its next stage: gain at
+    20, 25 and 30 MHz, group delay at 25 MHz, node a's largest swing and own noise at 25 MHz
+    referred to the section input, for the block figures alone (raw) and with the in-situ
+    corrections (calibrated)."""
+    from kohdelay.noisebreak import read_raw
+
+    models = {"raw": at_code(load_unit(corner, calibrated=False), code),
+              "calibrated": at_code(load_unit(corner), code)}
+    figures = []
+    for k in (1, 2, 3):
+        data = read_table(Path(folder) / f"section{k}_ac.txt", 12, 11)
+        frequency = data[:, 0]
+        gain, _, node_a, _ = (data[:, 1 + 3 * j] + 1j * data[:, 2 + 3 * j] for j in range(4))
+        points = [int(np.argmin(np.abs(frequency - f))) for f in (20e6, 25e6, 30e6)]
+        middle = points[1]
+
+        def group_delay(response):
+            return -np.gradient(np.unwrap(np.angle(response)), 2 * np.pi * frequency)
+
+        for point in points:
+            figures.append((f"section{k}_bench_gain_db_{frequency[point] / 1e6:.0f}",
+                            20 * math.log10(abs(gain[point])), 3))
+        figures.append((f"section{k}_bench_gd_ns", group_delay(gain)[middle] * 1e9, 3))
+        figures.append((f"section{k}_bench_swing_a", float(np.max(np.abs(node_a / gain))), 3))
+        values = read_raw(Path(folder) / f"section{k}_noise.raw")
+        bench_noise = math.sqrt(own_noise(values, f"xsection{k}")) / abs(gain[middle])
+        figures.append((f"section{k}_bench_noise_nv", bench_noise * 1e9, 2))
+
+        for name, unit in models.items():
+            sections, stage = drawn_fed(unit, netlists)
+            if k < 3:
+                chain = FedChain(sections[k - 1:k + 1], None, load=0.0)
+            else:
+                chain = FedChain(sections[2:], stage)
+            response = chain.stage_gains(unit, frequency)[0]
+            for point in points:
+                figures.append((f"section{k}_{name}_gain_db_{frequency[point] / 1e6:.0f}",
+                                20 * math.log10(abs(response[point])), 3))
+            figures.append((f"section{k}_{name}_gd_ns", group_delay(response)[middle] * 1e9, 3))
+            voltages = chain.nodes(unit, frequency)
+            swing = np.abs(voltages[:, 1] / voltages[:, 2])
+            figures.append((f"section{k}_{name}_swing_a", float(np.max(swing)), 3))
+            at = chain.stage_gains(unit, [NOISE_HZ])[0][0]
+            noise = math.sqrt(chain.own_noise(unit, 1)) / abs(at)
+            figures.append((f"section{k}_{name}_noise_nv", noise * 1e9, 2))
+    cli.emit(figures)
+
+
 def main(argv):
     parser = cli.Parser(prog="python3 -m kohdelay.synth",
                         description="Fit the three allpass sections and size them in kd_ota units.")
@@ -1457,22 +2420,64 @@ def main(argv):
     parser.add_argument("--calibrate", metavar="FOLDER",
                         help="compare the model with a run of bench section_alone in FOLDER")
     parser.add_argument("--code", type=int, default=CODE, help="trim code of that run")
+    parser.add_argument("--bound", type=float, metavar="RAD_S",
+                        help="size on the best fit with wr/Q at most this in every section")
+    parser.add_argument("--bounds", action="store_true",
+                        help="only list the fits for a few ceilings on wr/Q")
+    parser.add_argument("--netlists", help="folder of the section netlists of that run "
+                                           "(default spice)")
     args = parser.parse_args(argv)
 
     if args.calibrate:
         corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        calibrate(corner, args.code, resolve(args.calibrate))
+        netlists = Path(args.netlists) if args.netlists else ROOT / "spice"
+        first = netlists / "kd_allpass1.spice"
+        if not first.is_file():
+            raise MeasureError(f"{first}: no such file")
+        fed = "xgqin" in first.read_text()
+        (calibrate_fed if fed else calibrate)(corner, args.code, resolve(args.calibrate), netlists)
         return
 
-    sections = fit()
+    if args.bounds:
+        report_bounds(explore_bounds())
+        return
+
+    # A bounded fit trades the fit's share of the delay budget for room on node b, so its
+    # error is printed rather than refused.
+    sections = fit() if args.bound is None else use_bound(args.bound)
     gd, pd = worst_error(sections)
-    if max(gd, pd) >= 5e-4:
+    if args.bound is None and max(gd, pd) >= 5e-4:
         raise MeasureError(f"fit misses 0.05 % from 20 to 30 MHz: group {gd * 100:.4f} %, "
                            f"phase {pd * 100:.4f} %")
+    if args.bound is not None:
+        row = bounded_row(sections)
+        cli.emit([("fit_bound", args.bound, 0), ("fit_gd_error_pct", row["gd_pct"], 3),
+                  ("fit_pd_error_pct", row["pd_pct"], 3),
+                  ("fit_gd_wide_error_pct", row["gd_wide_pct"], 3),
+                  ("fit_pd_wide_error_pct", row["pd_wide_pct"], 3)]
+                 + [(f"fit_section{k}_{name}", value, digits)
+                    for k, (fr, q) in enumerate(sections, 1)
+                    for name, value, digits in (("mhz", fr / 1e6, 3), ("q", q, 4))])
     unit = at_code(load_unit("tt", args.unit), SIZING_CODE)
     sizing = size(unit, sections)
     trade = tradeoff(sections, unit) if args.tradeoff else ()
+
+    # the capacitively fed form, under the MIM rule and as a trial without it
+    fed = fed_size(unit, sections, args.unit)
+    trial = fed or fed_size(unit, sections, args.unit, rule=False)
+    summing = meets_mim_rule(sizing.shares)
+    rows = [("summing node", summing_row(sizing) if summing else None)]
+    if not summing:
+        rows.append(("summing, trial", summing_row(sizing)))
+    rows.append(("capacitively fed", fed and fed_row(fed)))
+    if fed is None and trial is not None:
+        rows.append(("fed, trial", fed_row(trial)))
+    report_forms(rows, unit)
+    if trial is not None:
+        report_fed(trial, "Capacitively fed form" + ("" if fed else ", trial without the MIM rule"))
     report(sizing, HAND_FIT, args.unit, trade)
+    if trial is not None:
+        emit_fed(trial)
 
 
 if __name__ == "__main__":

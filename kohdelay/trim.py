@@ -143,6 +143,34 @@ def run_search(args):
     cli.emit([("table_error_lsb", code - table[corner], 0)])
 
 
+def judge_table(evaluate, code, low=LOWEST, high=HIGHEST, target=TARGET_NS):
+    """The table code against its two neighbours, since the delay falls as the code rises.
+
+    Returns the code of the three whose band-mean delay is closest to target (a tie to the
+    lower code) less the table's, and every (code, delay) evaluated.
+    """
+    if not low <= code <= high:
+        raise MeasureError(f"table code {code} outside {low} to {high}")
+    codes = [neighbour for neighbour in (code - 1, code, code + 1) if low <= neighbour <= high]
+    delays = {neighbour: float(evaluate(neighbour)) for neighbour in codes}
+    ordered = [delays[neighbour] for neighbour in codes]
+    if any(later >= earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise MeasureError("band-mean delay does not fall as the code rises: " +
+                           ", ".join(f"{key}:{value:.3f}" for key, value in delays.items()))
+    best = min(codes, key=lambda neighbour: (abs(delays[neighbour] - target), neighbour))
+    return best - code, delays
+
+
+def run_table(args):
+    corner = environment("SIGNOFF_CORNER")
+    if corner not in CORNERS:
+        raise MeasureError(f"unknown corner {corner}")
+    folder, header, netlist = runner.bench(ROOT)
+    code = read_table(args.table)[corner]
+    error, _ = judge_table(simulator(folder, corner, header, netlist), code)
+    cli.emit([("table_error_lsb", error, 0)])
+
+
 def run_write(args):
     codes = {}
     for item in args.codes:
@@ -165,6 +193,10 @@ def main(argv):
     searching.add_argument("--code-only", action="store_true",
                            help="a corner outside the table, such as a crossing: print the code alone")
     searching.set_defaults(action=run_search)
+    judging = commands.add_parser("table", help="the table code against its neighbours "
+                                  "(signoff bench)")
+    judging.add_argument("--table", default=str(TABLE))
+    judging.set_defaults(action=run_table)
     writing = commands.add_parser("write", help="write the table, e.g. tt=14 ss_cold=27 ff_hot=4")
     writing.add_argument("codes", nargs="+")
     writing.add_argument("--table", default=str(TABLE))

@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 from pathlib import Path
@@ -20,6 +21,18 @@ def test_fit_is_flat_in_band():
     gd, pd = synth.worst_error(sections)
     assert gd < 5e-4 and pd < 5e-4
     assert max(synth.worst_error(sections, synth.FIT_HZ)) < 5e-4
+
+
+def test_bounded_fit_keeps_its_ceiling():
+    # above the free fit's largest wr/Q (5.7e8) the ceiling costs nothing
+    loose = synth.bounded_fit(6.0e8)
+    assert max(synth.worst_error(loose)) < 5e-4
+    tight = synth.bounded_fit(3.0e8)
+    assert max(2 * math.pi * fr / q for fr, q in tight) <= 3.0e8 * 1.0001
+    assert all(q <= synth.Q_MOST * 1.0001 for _, q in tight)
+    row = synth.bounded_row(tight)
+    assert 0.05 < row["gd_pct"] < 5 and row["gd_pct"] == pytest.approx(row["pd_pct"], rel=0.05)
+    assert row["bandwidth"] <= 3.0e8 * 1.0001
 
 
 def test_hand_fit_start():
@@ -138,6 +151,36 @@ def test_unit_file_corners(tmp_path):
     path.write_text(ESTIMATE.read_text().replace("[ff_hot]", "[ff_warm]"))
     with pytest.raises(MeasureError, match="no table"):
         synth.load_unit("ff_hot", path)
+
+
+def test_unit_file_says_how_it_was_taken(tmp_path):
+    # a file without bias and code keys is the second cut's: code 14 on the fixed tail
+    old = synth.load_unit("ff_hot", ESTIMATE)
+    assert old.bias == "fixed_tail" and old.code == synth.CODE
+    raw = synth.load_unit("ff_hot", ESTIMATE, calibrated=False)
+    scale = synth.IN_SITU["ff_hot"][2]
+    assert old.gm == pytest.approx(raw.gm * scale)
+
+    # under kd_bias the in-situ gm scale is not applied again
+    path = tmp_path / "unit.toml"
+    path.write_text('bias = "kd_bias"\ncode = 14\n' + ESTIMATE.read_text())
+    new = synth.load_unit("ff_hot", path)
+    assert new.bias == "kd_bias" and new.gm == pytest.approx(raw.gm)
+    assert new.current == pytest.approx(raw.current)
+    assert new.cmfb_c == pytest.approx(old.cmfb_c)
+
+    # a corner's own code wins over the file's, and at_code starts from it
+    path.write_text('bias = "kd_bias"\ncode = 14\n'
+                    + ESTIMATE.read_text().replace("[tt]\n", "[tt]\ncode = 12\n", 1))
+    at_twelve = synth.load_unit("tt", path)
+    assert at_twelve.code == 12
+    assert synth.at_code(at_twelve, 12).gm == pytest.approx(at_twelve.gm)
+
+    for text, match in (('bias = "bench"\n', "bias"), ("code = 40\n", "code"),
+                        ('code = "14"\n', "code"), ("code = 14.5\n", "code")):
+        path.write_text(text + ESTIMATE.read_text())
+        with pytest.raises(MeasureError, match=match):
+            synth.load_unit("tt", path)
 
 
 # code table and followers
@@ -328,8 +371,10 @@ def test_calibration_against_its_own_model(tmp_path, monkeypatch):
     """Bench files written from the model itself must give a gm scale of 1 and equal
     figures."""
     from test_noisebreak import write_raw
+    # the second cut's generated summing-node sections
+    netlists = Path(__file__).parent / "cases" / "summing"
     unit = synth.at_code(synth.load_unit(), synth.CODE)
-    drawn = [synth.read_section(synth.ROOT / "spice" / f"kd_allpass{k}.spice") for k in (1, 2, 3)]
+    drawn = [synth.read_section(netlists / f"kd_allpass{k}.spice") for k in (1, 2, 3)]
     frequency = np.linspace(20e6, 30e6, 21)
     for k in (1, 2, 3):
         section = synth.section_model(k, drawn, unit)
@@ -346,7 +391,7 @@ def test_calibration_against_its_own_model(tmp_path, monkeypatch):
                    f"onoise.m.xsection{k}.xgq0.xmlp.msky130_fd_pr__nfet_01v8": own,
                    f"onoise.m.xfollower{k}.xmfp.msky130_fd_pr__nfet_01v8_lvt": 1e-8})
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    run = run_module("kohdelay.synth", "--calibrate", tmp_path)
+    run = run_module("kohdelay.synth", "--calibrate", tmp_path, "--netlists", netlists)
     assert run.returncode == 0, run.stderr
     found = figures(run.stdout)
     for k in (1, 2, 3):
@@ -360,3 +405,186 @@ def test_calibration_against_its_own_model(tmp_path, monkeypatch):
             pytest.approx(found[f"section{k}_calibrated_swing_b"][0], rel=1e-3)]
         assert found[f"section{k}_bench_follower_deg"] == [
             pytest.approx(found[f"section{k}_calibrated_follower_deg"][0], abs=0.01)]
+
+
+# capacitively fed form
+
+FED_CASE = Path(__file__).parent / "cases" / "fed_section.spice"
+
+
+def quiet_followers(unit):
+    """A unit with ideal followers: unity gain, no pole, no loss."""
+    return synth.Unit(**{**unit.__dict__, "follower_in_gain": 1.0, "follower_in_ohms": 1e-6,
+                         "follower_in_own": 0.0, "follower_out_gain": 1.0,
+                         "follower_out_pole": 1e15, "follower_out_loss": 0.0})
+
+
+def ideal_fed(counts, fr, q, unit):
+    ca, cb = synth.ideal_fed_totals(counts, fr, q, unit)
+    section = synth.FedSection(counts, ca, cb * (1 - counts.k), cb * counts.k, wire=0.0)
+    return synth.FedChain([section], wire=0.0, load=0.0)
+
+
+def test_ideal_fed_section_is_k_times_the_allpass():
+    unit = quiet_followers(synth.ideal_unit(synth.load_unit()))
+    counts = synth.FedCounts(gab=2, gba=3, gq=3, gqin=2, gbain=2)
+    assert counts.matched and counts.k == pytest.approx(2 / 3)
+    fr, q = synth.HAND_FIT[0]
+    chain = ideal_fed(counts, fr, q, unit)
+    frequency = np.arange(1, 81) * 0.5e6
+    # the bottom plate sits on the ideal source, so the section sees none of it
+    gain = chain.stage_gains(unit, frequency)[0]
+    assert np.allclose(gain, 2 / 3 * allpass(frequency, [(fr, q)]), rtol=1e-6, atol=1e-9)
+    assert np.allclose(np.abs(gain), 2 / 3, rtol=1e-6)
+
+
+def test_ideal_fed_section_group_delay():
+    unit = quiet_followers(synth.ideal_unit(synth.load_unit()))
+    counts = synth.FedCounts(gab=1, gba=4, gq=4, gqin=3, gbain=3)
+    fr, q = synth.HAND_FIT[1]
+    chain = ideal_fed(counts, fr, q, unit)
+    step = 1e3
+    phase = np.angle(chain.response(unit, [fr + step])[0] / chain.response(unit, [fr - step])[0])
+    # 4 Q / wr at resonance
+    assert -phase / (4 * np.pi * step) == pytest.approx(4 * q / (2 * np.pi * fr), rel=1e-6)
+    gd, _ = chain.delays(unit, synth.BAND_HZ)
+    assert np.allclose(gd, synth.ideal_group_delay(synth.BAND_HZ, [(fr, q)]), rtol=1e-4)
+
+
+def test_fed_k_must_match_in_both_input_groups():
+    assert not synth.FedCounts(2, 3, 3, 2, 1).matched
+    assert not synth.FedCounts(2, 3, 3, 3, 3).matched
+    assert synth.FedCounts(2, 2, 4, 2, 1).matched
+
+
+def test_fed_network_noise_agrees_with_the_screen():
+    unit = quiet_followers(synth.load_unit("tt", ESTIMATE))
+    unit = synth.Unit(**{**unit.__dict__, "cin": 0.0, "cout": 0.0, "cmfb_g": 0.0, "cmfb_c": 0.0})
+    counts = synth.FedCounts(gab=2, gba=4, gq=4, gqin=3, gbain=3)
+    fr, q = synth.HAND_FIT[2]
+    chain = ideal_fed(counts, fr, q, unit)
+    for section in chain.sections:
+        section.wire = -synth.WIRE_NODE
+    *_, psd = synth.fed_section_screen(counts, fr, q, unit, 0.0)
+    own = chain.own_noise(unit, 1) / abs(chain.stage_gains(unit, [synth.NOISE_HZ])[0][0])**2
+    assert own == pytest.approx(psd, rel=1e-3)
+
+
+def test_fed_netlist_reads_back():
+    mim = synth.read_mim("nom")
+    section = synth.read_fed_section(FED_CASE, mim)
+    assert section.counts == synth.FedCounts(1, 3, 3, 2, 2)
+    assert section.mim_a == pytest.approx(mim.capacitance(6, 6) + mim.capacitance(3.5, 6))
+    assert section.mim_b == pytest.approx(mim.capacitance(2, 6))
+    assert section.cx == pytest.approx(2 * mim.capacitance(6, 6))
+    assert section.wire == pytest.approx(10e-15)
+
+
+def test_garbled_fed_netlist_fails(tmp_path):
+    mim = synth.read_mim("nom")
+    text = FED_CASE.read_text()
+    path = tmp_path / "kd_allpass2.spice"
+    for broken, reason in ((re.sub(r"(?m)^xgbain1 .*\n", "", text), "differ"),
+                           (re.sub(r"(?m)^xgq\d+ .*\n", "", text), "missing"),
+                           (re.sub(r"(?m)^xcxn1 .*\n", "", text), "unequal"),
+                           (text.replace("cwbn outn vss 10f", "cwbn outn vss 12f"), "wire"),
+                           (text.replace("w=6 l=6", "w=six l=6", 1), "unread"),
+                           (text.replace(".ends", "xstray outp vss rfoo\n.ends"), "unread")):
+        path.write_text(broken)
+        with pytest.raises(MeasureError, match=reason):
+            synth.read_fed_section(path, mim)
+    with pytest.raises(MeasureError, match="no such file"):
+        synth.read_fed_section(tmp_path / "none.spice", mim)
+
+
+@pytest.fixture(scope="module")
+def fed_sizing():
+    unit = synth.at_code(synth.load_unit("tt", ESTIMATE), synth.SIZING_CODE)
+    return synth.fed_size(unit, synth.fit(), ESTIMATE)
+
+
+def test_fed_sizing_keeps_the_mim_rule(fed_sizing):
+    assert fed_sizing is not None
+    for mim_a, mim_b in fed_sizing.figures["shares"]:
+        assert min(mim_a, mim_b) >= synth.MIM_SHARE
+    for section in fed_sizing.chain.sections:
+        assert section.mim_a > 0 and section.mim_b > 0
+    device = fed_sizing.unit.mim.capacitance(synth.FED_MIM_UM, synth.FED_MIM_UM)
+    for counts, (_, _, cx) in zip(fed_sizing.counts, fed_sizing.arrays):
+        assert counts.matched and cx.odd_width_um == 0 and cx.count >= 1
+    whole = fed_sizing.chain.capacitance(fed_sizing.unit)
+    for k, section in enumerate(fed_sizing.chain.sections, 1):
+        # Cx is K of node b, both floating capacitors on it counted
+        assert section.cx == pytest.approx(section.counts.k * whole[f"b{k}"], rel=1e-6)
+        assert section.cx / device == pytest.approx(round(section.cx / device))
+
+
+def test_fed_sizing_refuses_when_node_b_has_no_room():
+    unit = synth.at_code(synth.load_unit("tt"), synth.SIZING_CODE)
+    # the present unit brings more capacitance to node b than any K leaves room for
+    for order in itertools.permutations(synth.fit()):
+        assert synth.fed_combinations(order, unit) == []
+    assert synth.fed_size(unit, synth.fit(), synth.UNIT_FILE) is None
+
+
+def test_generated_fed_sections_read_back(fed_sizing, tmp_path):
+    from kohdelay import sections
+    unit = fed_sizing.unit
+    for index in (1, 2, 3):
+        path = tmp_path / f"kd_allpass{index}.spice"
+        path.write_text(sections.fed_section_text(index, fed_sizing, ESTIMATE, False))
+        section = synth.read_fed_section(path, unit.mim)
+        built = fed_sizing.chain.sections[index - 1]
+        assert section.counts == built.counts
+        for name in ("mim_a", "mim_b", "cx"):
+            assert getattr(section, name) == pytest.approx(getattr(built, name), rel=1e-9)
+    (tmp_path / "kd_gain.spice").write_text(sections.gain_text(fed_sizing, ESTIMATE, False))
+    assert synth.read_gain(tmp_path / "kd_gain.spice") == fed_sizing.gain
+
+
+def test_fed_calibration_against_its_own_model(fed_sizing, tmp_path, monkeypatch):
+    """Bench files written from the fed model itself must give equal figures."""
+    from kohdelay import sections
+    from test_noisebreak import write_raw
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for index in (1, 2, 3):
+        (netlists / f"kd_allpass{index}.spice").write_text(
+            sections.fed_section_text(index, fed_sizing, ESTIMATE, False))
+    (netlists / "kd_gain.spice").write_text(sections.gain_text(fed_sizing, ESTIMATE, False))
+    unit = synth.at_code(synth.load_unit(), synth.CODE)
+    drawn, stage = synth.drawn_fed(unit, netlists)
+    frequency = np.linspace(20e6, 30e6, 21)
+    for k in (1, 2, 3):
+        chain = (synth.FedChain(drawn[k - 1:k + 1], None, load=0.0) if k < 3
+                 else synth.FedChain(drawn[2:], stage))
+        voltages = chain.nodes(unit, frequency)
+        gain = voltages[:, 2] / voltages[:, 0]
+        rows = [" ".join(f"{f:.12e} {v.real:.12e} {v.imag:.12e}" for v in (g, f0, a / f0, b / f0))
+                for f, g, f0, a, b in zip(frequency, gain, voltages[:, 0], voltages[:, 1],
+                                          voltages[:, 2])]
+        (tmp_path / f"section{k}_ac.txt").write_text("\n".join(rows) + "\n")
+        own = math.sqrt(chain.own_noise(unit, 1))
+        write_raw(tmp_path / f"section{k}_noise.raw",
+                  {"onoise_spectrum": math.hypot(own, 1e-8),
+                   f"onoise.m.xsection{k}.xgq0.xmlp.msky130_fd_pr__nfet_01v8": own,
+                   f"onoise.m.xfollower{k}.xmfp.msky130_fd_pr__nfet_01v8_lvt": 1e-8})
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    run = run_module("kohdelay.synth", "--calibrate", tmp_path, "--netlists", netlists)
+    assert run.returncode == 0, run.stderr
+    found = figures(run.stdout)
+    for k in (1, 2, 3):
+        for f in (20, 25, 30):
+            assert found[f"section{k}_bench_gain_db_{f}"] == [
+                pytest.approx(found[f"section{k}_calibrated_gain_db_{f}"][0], abs=2e-3)]
+        assert found[f"section{k}_bench_gd_ns"] == [
+            pytest.approx(found[f"section{k}_calibrated_gd_ns"][0], rel=1e-3)]
+        assert found[f"section{k}_bench_noise_nv"] == [
+            pytest.approx(found[f"section{k}_calibrated_noise_nv"][0], rel=1e-3)]
+        # the raw model lacks the in-situ corrections, so it must read otherwise
+        assert found[f"section{k}_raw_gain_db_25"] != found[f"section{k}_bench_gain_db_25"]
+
+
+def test_calibration_needs_its_netlists(tmp_path):
+    run = run_module("kohdelay.synth", "--calibrate", tmp_path, "--netlists", tmp_path / "none")
+    assert run.returncode == 1 and "no such file" in run.stderr

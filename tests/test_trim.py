@@ -42,6 +42,49 @@ def test_search_sees_a_delay_rising_with_the_code():
         trim.search(Stub(lambda code: 20.0 + 0.3 * code))
 
 
+# the table code against its neighbours
+
+@pytest.mark.parametrize("delay, code, expected", [
+    (lambda code: 30.0 - 0.3 * code, 17, 0),           # 24.9 between 25.2 and 24.6
+    (lambda code: 30.0 - 0.3 * code, 16, 1),           # a code too low
+    (lambda code: 30.0 - 0.3 * code, 18, -1),          # a code too high
+    (lambda code: 25.25 - 0.5 * (code - 13), 14, -1),  # 25.25 and 24.75 tie: lower code
+    (lambda code: 25.25 - 0.5 * (code - 13), 13, 0),
+    (lambda code: 40.0 - 0.1 * code, 31, 0),           # the end of the range, one neighbour
+    (lambda code: 20.0 - 0.1 * code, 0, 0),
+    (lambda code: 20.0 - 0.1 * code, 1, -1),
+])
+def test_judge_table(delay, code, expected):
+    stub = Stub(delay)
+    error, delays = trim.judge_table(stub, code)
+    assert error == expected
+    assert sorted(stub.runs) == sorted(delays) == [c for c in (code - 1, code, code + 1)
+                                                   if 0 <= c <= 31]
+
+
+def test_judge_table_agrees_with_the_search():
+    for offset in (29.6, 29.75, 30.0, 30.2):
+        delay = lambda code: offset - 0.3 * code
+        code, _ = trim.search(Stub(delay))
+        for table in range(max(code - 3, 0), min(code + 4, 32)):
+            error, _ = trim.judge_table(Stub(delay), table)
+            assert (error == 0) == (table == code)
+
+
+@pytest.mark.parametrize("delay, code", [
+    (lambda code: 20.0 + 0.3 * code, 12),
+    (lambda code: 25.0 if code == 12 else 24.0, 12),
+])
+def test_judge_table_sees_a_delay_not_falling(delay, code):
+    with pytest.raises(MeasureError, match="does not fall"):
+        trim.judge_table(Stub(delay), code)
+
+
+def test_judge_table_refuses_a_code_outside_the_range():
+    with pytest.raises(MeasureError, match="outside"):
+        trim.judge_table(Stub(lambda code: 25.0 - code), 32)
+
+
 # table
 
 def test_table_round_trip(tmp_path):
@@ -133,8 +176,15 @@ def bench(tmp_path, monkeypatch):
     (root / "benches").mkdir(parents=True)
     (root / "benches" / "chain.spice").write_text(with_includes(CHAIN))
     (root / "spice").mkdir()
-    for name in STAND_INS:
-        (root / "spice" / f"{name}.spice").write_text(f"* {name} stand-in\n")
+    # never instantiated, so ngspice only reads them
+    for section in (1, 2, 3):
+        (root / "spice" / f"kd_allpass{section}.spice").write_text(
+            f".subckt kd_allpass{section} inp inn outp outn\nrp inp outp 1\nrn inn outn 1\n"
+            f".ends kd_allpass{section}\n")
+    (root / "spice" / "kohdelay.spice").write_text(
+        ".subckt kohdelay inp inn outp outn\nxsection1 inp inn s1p s1n kd_allpass1\n"
+        "xsection2 s1p s1n s2p s2n kd_allpass2\nxsection3 s2p s2n outp outn kd_allpass3\n"
+        ".ends kohdelay\n")
     run = tmp_path / "run"
     run.mkdir()
     (run / "header.spice").write_text("* header\n.temp 27\n.param vdd=1.8\n.param corner_id=0\n")
@@ -163,6 +213,17 @@ def test_search_bench(bench, tmp_path, capsys):
                  "let vout = (v(outp)-v(outn))/(v(inp)-v(inn))", "wrdata trim_code17.txt vout"):
         assert line in deck.splitlines()
     assert "set num_threads=1" in (run / ".spiceinit").read_text()
+
+
+def test_table_bench(bench, tmp_path, capsys):
+    _, run = bench
+    table = tmp_path / "codes.spice"
+    for code, expected in ((17, 0), (16, 1), (19, -1)):
+        trim.write_table({"tt": code, "ss_cold": 27, "ff_hot": 4}, "test", table)
+        trim.main(["table", "--table", str(table)])
+        assert capsys.readouterr().out.splitlines() == [f"table_error_lsb = {expected}"]
+    assert sorted(path.name for path in run.glob("trim_code*.sp")) == [
+        f"trim_code{code}.sp" for code in (15, 16, 17, 18, 19, 20)]
 
 
 def test_search_bench_without_table(bench, tmp_path, capsys):

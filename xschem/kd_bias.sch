@@ -198,53 +198,6 @@ C {lab_pin.sym} 1520 -350 3 1 {name=l30 sig_type=std_logic lab=vss}
 N 1520 -400 1540 -400 {lab=vss}
 C {lab_pin.sym} 1540 -400 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {pulls the mirror gate down at zero current} 1650 -440 0 0 0.25 0.25 {}
-T {tail bias} 2100 -850 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -700 0 0 {name=MP5
-W=64
-L=2
-nf=32
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 2020 -730 2020 -750 {lab=vdd}
-C {lab_pin.sym} 2020 -750 1 1 {name=l32 sig_type=std_logic lab=vdd}
-N 1980 -700 1960 -700 {lab=tl0}
-C {lab_pin.sym} 1960 -700 0 0 {name=l33 sig_type=std_logic lab=tl0}
-N 2020 -670 2020 -650 {lab=tl0}
-C {lab_pin.sym} 2020 -650 3 1 {name=l34 sig_type=std_logic lab=tl0}
-N 2020 -700 2040 -700 {lab=vdd}
-C {lab_pin.sym} 2040 -700 0 1 {name=l35 sig_type=std_logic lab=vdd}
-T {tail diode, 32 tail units at 1.25 uA} 2150 -740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -400 0 0 {name=MN5
-W=84
-L=14
-nf=8
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 2020 -430 2020 -450 {lab=tl0}
-C {lab_pin.sym} 2020 -450 1 1 {name=l36 sig_type=std_logic lab=tl0}
-N 1980 -400 1960 -400 {lab=ng}
-C {lab_pin.sym} 1960 -400 0 0 {name=l37 sig_type=std_logic lab=ng}
-N 2020 -370 2020 -350 {lab=vss}
-C {lab_pin.sym} 2020 -350 3 1 {name=l38 sig_type=std_logic lab=vss}
-N 2020 -400 2040 -400 {lab=vss}
-C {lab_pin.sym} 2040 -400 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {40 uA, 8 fingers of MN1} 2150 -440 0 0 0.25 0.25 {}
 T {follower reference} 2600 -850 0 0 0.25 0.25 {}
 T {The followers run near weak inversion, so they take their bias from a Vgs/R loop and not from
 the constant-gm core. Its current moves by a few percent over the corners, where the core's
@@ -1109,3 +1062,166 @@ C {lab_pin.sym} 4070 1050 3 1 {name=l189 sig_type=std_logic lab=tl5}
 N 4070 1000 4090 1000 {lab=vdd}
 C {lab_pin.sym} 4090 1000 0 1 {name=l190 sig_type=std_logic lab=vdd}
 T {holds the line at vdd when off, DC only} 4200 960 0 0 0.25 0.25 {}
+
+T {tail bias} 5300 -850 0 0 0.25 0.25 {}
+T {The tail line is set so that 32 tail units carry vcm/RREF. RREF is the units' own 0.35 um strip,
+so each unit's tail current times its degeneration holds at the ratio of two strips times 1.05 V
+at every corner, and the trim slices move Gm. vcm is the external 1.05 V reference and draws
+no current, since it only meets a gate.} 5200 -1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -700 0 0 {name=MP5
+W=64
+L=2
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 5220 -730 5220 -750 {lab=vdd}
+C {lab_pin.sym} 5220 -750 1 1 {name=l301 sig_type=std_logic lab=vdd}
+N 5180 -700 5160 -700 {lab=tl0}
+C {lab_pin.sym} 5160 -700 0 0 {name=l302 sig_type=std_logic lab=tl0}
+N 5220 -670 5220 -650 {lab=vr}
+C {lab_pin.sym} 5220 -650 3 1 {name=l303 sig_type=std_logic lab=vr}
+N 5220 -700 5240 -700 {lab=vdd}
+C {lab_pin.sym} 5240 -700 0 1 {name=l304 sig_type=std_logic lab=vdd}
+T {32 tail units, the units' W=2 L=2 a weight} 5350 -740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 5200 -100 0 0 {name=RREF
+W=0.35
+L=103
+model=res_high_po
+spiceprefix=X
+mult=4}
+N 5200 -130 5200 -150 {lab=vr}
+C {lab_pin.sym} 5200 -150 1 1 {name=l305 sig_type=std_logic lab=vr}
+N 5200 -70 5200 -50 {lab=vss}
+C {lab_pin.sym} 5200 -50 3 1 {name=l306 sig_type=std_logic lab=vss}
+N 5180 -100 5160 -100 {lab=vss}
+C {lab_pin.sym} 5160 -100 0 0 {name=l307 sig_type=std_logic lab=vss}
+T {four unit strips in parallel, 26 kohm, 40 uA at 1.05 V} 5350 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 -400 0 0 {name=MA1
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 5720 -430 5720 -450 {lab=tl0}
+C {lab_pin.sym} 5720 -450 1 1 {name=l308 sig_type=std_logic lab=tl0}
+N 5680 -400 5660 -400 {lab=vcm}
+C {lab_pin.sym} 5660 -400 0 0 {name=l309 sig_type=std_logic lab=vcm}
+N 5720 -370 5720 -350 {lab=atail}
+C {lab_pin.sym} 5720 -350 3 1 {name=l310 sig_type=std_logic lab=atail}
+N 5720 -400 5740 -400 {lab=vss}
+C {lab_pin.sym} 5740 -400 0 1 {name=l311 sig_type=std_logic lab=vss}
+T {amplifier pair, W=2 L=8, dense so its tail sits low enough to pull tl0 to 0.35 V at ss_cold} 5850 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 -400 0 0 {name=MA2
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 6220 -430 6220 -450 {lab=am}
+C {lab_pin.sym} 6220 -450 1 1 {name=l312 sig_type=std_logic lab=am}
+N 6180 -400 6160 -400 {lab=vr}
+C {lab_pin.sym} 6160 -400 0 0 {name=l313 sig_type=std_logic lab=vr}
+N 6220 -370 6220 -350 {lab=atail}
+C {lab_pin.sym} 6220 -350 3 1 {name=l314 sig_type=std_logic lab=atail}
+N 6220 -400 6240 -400 {lab=vss}
+C {lab_pin.sym} 6240 -400 0 1 {name=l315 sig_type=std_logic lab=vss}
+T {twin of MA1} 6350 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6200 -700 0 0 {name=MA3
+W=8
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 6220 -730 6220 -750 {lab=vdd}
+C {lab_pin.sym} 6220 -750 1 1 {name=l316 sig_type=std_logic lab=vdd}
+N 6180 -700 6160 -700 {lab=am}
+C {lab_pin.sym} 6160 -700 0 0 {name=l317 sig_type=std_logic lab=am}
+N 6220 -670 6220 -650 {lab=am}
+C {lab_pin.sym} 6220 -650 3 1 {name=l318 sig_type=std_logic lab=am}
+N 6220 -700 6240 -700 {lab=vdd}
+C {lab_pin.sym} 6240 -700 0 1 {name=l319 sig_type=std_logic lab=vdd}
+T {mirror, diode on the vr side} 6350 -740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5700 -700 0 0 {name=MA4
+W=8
+L=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 5720 -730 5720 -750 {lab=vdd}
+C {lab_pin.sym} 5720 -750 1 1 {name=l320 sig_type=std_logic lab=vdd}
+N 5680 -700 5660 -700 {lab=am}
+C {lab_pin.sym} 5660 -700 0 0 {name=l321 sig_type=std_logic lab=am}
+N 5720 -670 5720 -650 {lab=tl0}
+C {lab_pin.sym} 5720 -650 3 1 {name=l322 sig_type=std_logic lab=tl0}
+N 5720 -700 5740 -700 {lab=vdd}
+C {lab_pin.sym} 5740 -700 0 1 {name=l323 sig_type=std_logic lab=vdd}
+T {twin of MA3} 5850 -740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 -100 0 0 {name=MA5
+W=10.5
+L=14
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 5720 -130 5720 -150 {lab=atail}
+C {lab_pin.sym} 5720 -150 1 1 {name=l324 sig_type=std_logic lab=atail}
+N 5680 -100 5660 -100 {lab=ng}
+C {lab_pin.sym} 5660 -100 0 0 {name=l325 sig_type=std_logic lab=ng}
+N 5720 -70 5720 -50 {lab=vss}
+C {lab_pin.sym} 5720 -50 3 1 {name=l326 sig_type=std_logic lab=vss}
+N 5720 -100 5740 -100 {lab=vss}
+C {lab_pin.sym} 5740 -100 0 1 {name=l327 sig_type=std_logic lab=vss}
+T {5 uA, one finger of MN1} 5850 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 -100 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 6200 -130 6200 -150 {lab=vdd}
+C {lab_pin.sym} 6200 -150 1 1 {name=l328 sig_type=std_logic lab=vdd}
+N 6200 -70 6200 -50 {lab=tl0}
+C {lab_pin.sym} 6200 -50 3 1 {name=l329 sig_type=std_logic lab=tl0}
+T {1.8 pF holds the loop's dominant pole on tl0 when few tails load it} 6350 -140 0 0 0.25 0.25 {}

@@ -9,7 +9,7 @@ vtrim3 trim3 0 0
 vtrim4 trim4 0 0
 xbias trim0 trim1 trim2 trim3 trim4 vcm tl0 tl1 tl2 tl3 tl4 tl5 vcm_core vbn vbp vdd 0 kd_bias
 
-* one tail unit on each line, drain held at the tl0 level so it copies the tail diode
+* one tail unit on each line, drain held at the tl0 level
 edrain unit_drain 0 tl0 0 1
 xunit0 d0 tl0 vddu vddu sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xunit1 d1 tl1 vddu vddu sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1

@@ -1,36 +1,38 @@
-* kd_ota block bench
+* kd_ota block bench under kd_bias at the table code
 
-.param vcm = {corner_id == 1 ? 0.45 : (corner_id == 2 ? 0.7 : 0.6)}
-.param code = 14
+.include trim/codes.spice
 .param vid = 0.34
-.param iunit = 1.25u
 .param fhd = 20meg
+.param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
+.param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
+.param trim_bit3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
+.param trim_bit4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
 
-* tail line bias
+* bias, with its own supply so that the unit's current reads alone
 vsup vsup 0 {vdd}
 vdut vdut 0 {vdd}
-xdiode vbias vbias vsup vsup sky130_fd_pr__pfet_01v8 L=2 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-ibias vbias 0 {4*iunit}
-cbias vbias 0 1u
-btl0 tl0 0 v = v(vbias)
-btl1 tl1 0 v = {floor(code/1) - 2*floor(code/2)} > 0.5 ? v(vbias) : {vdd}
-btl2 tl2 0 v = {floor(code/2) - 2*floor(code/4)} > 0.5 ? v(vbias) : {vdd}
-btl3 tl3 0 v = {floor(code/4) - 2*floor(code/8)} > 0.5 ? v(vbias) : {vdd}
-btl4 tl4 0 v = {floor(code/8) - 2*floor(code/16)} > 0.5 ? v(vbias) : {vdd}
-btl5 tl5 0 v = {floor(code/16) - 2*floor(code/32)} > 0.5 ? v(vbias) : {vdd}
+vreference vcm 0 1.05
+vtrim0 trim0 0 {vdd*trim_bit0}
+vtrim1 trim1 0 {vdd*trim_bit1}
+vtrim2 trim2 0 {vdd*trim_bit2}
+vtrim3 trim3 0 {vdd*trim_bit3}
+vtrim4 trim4 0 {vdd*trim_bit4}
+xbias trim0 trim1 trim2 trim3 trim4 vcm tl0 tl1 tl2 tl3 tl4 tl5 vcm_core vbn vbp vsup 0 kd_bias
 
 * load bias replica
-* A second unit, with its inputs at vcm and its outputs, vcmfb and vbl on one node, stands
-* in for the replica in kd_cmfb. Each of its loads then sinks its own side's tail current.
+* A second unit, with its inputs at the core common mode and its outputs, vcmfb and vbl on
+* one node, stands in for the replica in kd_cmfb. Each of its loads then sinks its own side's
+* tail current.
 vrep vrep 0 {vdd}
-vcmrep vcmrep 0 {vcm}
-xrep vcmrep vcmrep vbl vbl vbl vbl tl0 tl1 tl2 tl3 tl4 tl5 vrep 0 kd_ota
+xrep cm cm vbl vbl vbl vbl tl0 tl1 tl2 tl3 tl4 tl5 vrep 0 kd_ota
 
-* inputs and held outputs
-vinp inp 0 dc {vcm} ac 0.5 sin({vcm} {vid/4} {fhd})
-vinn inn 0 dc {vcm} ac -0.5 sin({vcm} {-vid/4} {fhd})
-vholdp outp 0 dc {vcm} ac 0
-vholdn outn 0 dc {vcm} ac 0
+* inputs and held outputs at vcm_core
+ecm cm 0 vcm_core 0 1
+vinp inp cm dc 0 ac 0.5 sin(0 {vid/4} {fhd})
+vinn inn cm dc 0 ac -0.5 sin(0 {-vid/4} {fhd})
+vholdp outp cm dc 0 ac 0
+vholdn outn cm dc 0 ac 0
 hp sensep 0 vholdp 1
 hn sensen 0 vholdn 1
 
@@ -39,7 +41,7 @@ bcm cmloop 0 v = 0.8 + 1e7*(i(vholdp) + i(vholdn))
 rcm cmloop vcmfb 1meg
 ccm vcmfb 0 1
 .csparam fhd = {fhd}
-.csparam vcm = {vcm}
+.csparam table_code = {trim_code}
 .csparam vpeak = {vid/4}
 .csparam vsupply = {vdd}
 
@@ -50,11 +52,14 @@ set num_threads=1
 let kt4 = 4*1.380649e-23*(273.15 + $temp)
 set kt4 = "$&kt4"
 
-* Gm and current at a code
+* Gm and current at the table code
 op
 let vcmfb_v = v(vcmfb)
 let vbl_v = v(vbl)
 let current_ua = -i(vdut)*1e6
+let vcm_core_v = v(vcm_core)
+echo "code = $&table_code"
+echo "vcm_core_v = $&vcm_core_v"
 echo "vcmfb_v = $&vcmfb_v"
 echo "vbl_v = $&vbl_v"
 echo "current_ua = $&current_ua"
@@ -64,7 +69,7 @@ let gm_us = real(i(vholdp))*1e6
 let gm_per_ma = gm_us/$current
 echo "gm_us = $&gm_us"
 echo "gm_per_ma = $&gm_per_ma"
-set gm14 = "$&gm_us"
+set gm_table = "$&gm_us"
 
 * input capacitance at 25 MHz
 ac lin 1 25meg 25meg
@@ -74,7 +79,7 @@ echo "cin_ff = $&cin_ff"
 * noise of the DM output current per side
 noise v(sensep, sensen) vinp lin 1 25meg 25meg
 let si = (onoise_spectrum/2)^2
-let noise_factor = si/($kt4*$gm14*1e-6)
+let noise_factor = si/($kt4*$gm_table*1e-6)
 let in_pa = sqrt(si)*1e12
 echo "in_pa = $&in_pa"
 echo "noise_factor = $&noise_factor"
@@ -86,7 +91,7 @@ alter vholdp ac = 0.5
 alter vholdn ac = -0.5
 ac lin 1 1meg 1meg
 let gout_us = -real(i(vholdp))/0.5*1e6
-let gout_pct = 100*gout_us/$gm14
+let gout_pct = 100*gout_us/$gm_table
 echo "gout_us = $&gout_us"
 echo "gout_pct = $&gout_pct"
 ac lin 1 25meg 25meg
@@ -107,26 +112,38 @@ let a3 = sqrt(mean(idm*cos(3*w*time))^2 + mean(idm*sin(3*w*time))^2)
 let hd3_dbc = 20*log10(a3/a1)
 echo "hd3_dbc = $&hd3_dbc"
 
-* Gm at the ends of the code range
-alterparam code = 0
-reset
-ac lin 1 1meg 1meg
-let gm_ratio_code0 = real(i(vholdp))*1e6/$gm14
-echo "gm_ratio_code0 = $&gm_ratio_code0"
-alterparam code = 31
-reset
-ac lin 1 1meg 1meg
-let gm_ratio_code31 = real(i(vholdp))*1e6/$gm14
-echo "gm_ratio_code31 = $&gm_ratio_code31"
+* Gm and output conductance at the ends of the code range
+foreach code 0 31
+  let bit = 0
+  while bit < 5
+    let level = vsupply*(floor($code/2^bit) - 2*floor($code/2^(bit + 1)))
+    alter vtrim{$&bit} dc = $&level
+    let bit = bit + 1
+  end
+  ac lin 1 1meg 1meg
+  let gm_ratio = real(i(vholdp))*1e6/$gm_table
+  set gm_here = "$&gm_ratio"
+  alter vinp ac = 0
+  alter vinn ac = 0
+  alter vholdp ac = 0.5
+  alter vholdn ac = -0.5
+  ac lin 1 1meg 1meg
+  let gout_pct_end = -100*real(i(vholdp))/0.5*1e6/($gm_here*$gm_table)
+  alter vholdp ac = 0
+  alter vholdn ac = 0
+  alter vinp ac = 0.5
+  alter vinn ac = -0.5
+  echo "gm_ratio_code$code = $gm_here"
+  echo "gout_pct_code$code = $&gout_pct_end"
+end
 
 * headroom at the peaks of the 340 mVppd drive
 * Each input and output is held 85 mV off vcm, in the phase that is worst for the devices
 * read: a tail whose gate input is high, an input whose gate is low and drain high, a load
 * whose output is low. Tails are read at code 31, where all twelve conduct at the same
-* density as at code 14; inputs and loads at code 14.
-let vhigh = vcm + vpeak
-let vlow = vcm - vpeak
-set vhigh = "$&vhigh"
+* density as at the table code; inputs and loads at the table code.
+set vhigh = "$&vpeak"
+let vlow = -vpeak
 set vlow = "$&vlow"
 alter vinp dc = $vhigh
 alter vinn dc = $vlow
@@ -162,8 +179,12 @@ let m = vsupply - v(xdut.tailn4) - abs(@m.xdut.xmtn4.msky130_fd_pr__pfet_01v8[vd
 set tail_n4 = "$&m"
 let m = vsupply - v(xdut.tailn5) - abs(@m.xdut.xmtn5.msky130_fd_pr__pfet_01v8[vdsat])
 set tail_n5 = "$&m"
-alterparam code = 14
-reset
+let bit = 0
+while bit < 5
+  let level = vsupply*(floor(table_code/2^bit) - 2*floor(table_code/2^(bit + 1)))
+  alter vtrim{$&bit} dc = $&level
+  let bit = bit + 1
+end
 alter vinp dc = $vhigh
 alter vinn dc = $vlow
 alter vholdp dc = $vhigh
