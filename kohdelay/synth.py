@@ -1255,21 +1255,27 @@ def finish(choice, sections, unit):
     return evaluate(Sizing(sections, counts, capacitors, chain, unit))
 
 
-def ranking(sizing):
-    """Order of preference: the MIM share of nodes a and b first, because the rule is not
-    traded, then in the order the limits were set delay, swing, gain and ripple, HD3 and
-    section current, each by how far it misses in coarse steps, then the worst-corner
-    noise."""
+def rank_terms(sizing):
+    """How far a sizing misses delay, swing, gain and ripple, HD3 and section current."""
     corners = sizing.corners.values()
     delay = max(max(c.delay_pct - DELAY_PCT for c in corners),
                 max(max(map(abs, c.pd_error_pct)) - PD_PCT for c in corners), 0)
     swing = max(max(c.swing for c in corners) - SWING_LIMIT, 0)
-    share = max(MIM_SHARE - min(min(pair) for pair in sizing.shares), 0)
     gain = max(max(max(abs(x) for x in c.gain_db) - GAIN_WINDOW_DB, 0)
                + max(c.ripple_db + RIPPLE_BIAS_DB - RIPPLE_DB, 0) for c in corners)
     hd3 = max(max(c.hd3_dbc for c in corners) - HD3_CORNER_DBC, sizing.corners["tt"].hd3_dbc
               - HD3_TT_DBC, 0)
     current = max(sizing.current_ma - SECTION_CURRENT_BUDGET * 1e3, 0)
+    return delay, swing, gain, hd3, current
+
+
+def ranking(sizing):
+    """Order of preference: the MIM share of nodes a and b first, because the rule is not
+    traded, then in the order the limits were set delay, swing, gain and ripple, HD3 and
+    section current, each by how far it misses in coarse steps, then the worst-corner
+    noise."""
+    delay, swing, gain, hd3, current = rank_terms(sizing)
+    share = max(MIM_SHARE - min(min(pair) for pair in sizing.shares), 0)
     return (math.ceil(share / 0.02), round(delay / 0.25), round(swing / 0.05),
             round(max(gain, 0) / 0.25), round(hd3), round(current / 0.5),
             max(sizing.noise_nv.values()))
@@ -1279,16 +1285,8 @@ def second_cut_ranking(sizing):
     """The second cut's order: delay, swing, node-a MIM, gain and ripple, HD3 and section
     current, then noise. It left node b out, so it writes the committed sections again but
     breaks the MIM rule."""
-    corners = sizing.corners.values()
-    delay = max(max(c.delay_pct - DELAY_PCT for c in corners),
-                max(max(map(abs, c.pd_error_pct)) - PD_PCT for c in corners), 0)
-    swing = max(max(c.swing for c in corners) - SWING_LIMIT, 0)
+    delay, swing, gain, hd3, current = rank_terms(sizing)
     share = max(max(MIM_SHARE - a for a, _ in sizing.shares), 0)
-    gain = max(max(max(abs(x) for x in c.gain_db) - GAIN_WINDOW_DB, 0)
-               + max(c.ripple_db + RIPPLE_BIAS_DB - RIPPLE_DB, 0) for c in corners)
-    hd3 = max(max(c.hd3_dbc for c in corners) - HD3_CORNER_DBC, sizing.corners["tt"].hd3_dbc
-              - HD3_TT_DBC, 0)
-    current = max(sizing.current_ma - SECTION_CURRENT_BUDGET * 1e3, 0)
     return (round(delay / 0.25), round(swing / 0.05), round(share / 0.1),
             round(max(gain, 0) / 0.25), round(hd3), round(current / 0.5),
             max(sizing.noise_nv.values()))

@@ -11,7 +11,7 @@ The three signed-off corners pair slow devices with cold, high passives and low 
 
 ## Results
 
-Figures are from the run of the committed cells and sections (bench at each crossing, schematic).
+Figures are from runs of each bench at each crossing on the schematic. The bias and trim rows were run again with the V/R kd_bias. The ota, cmfb_loop, sf_in and sf_out rows are from the constant-gm kd_bias and were not run again.
 
 | Bench and figure | ss_hot | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
@@ -21,11 +21,11 @@ Figures are from the run of the committed cells and sections (bench at each cros
 | ota: output capacitance | 127 fF | 60 fF | 67 fF | 61 fF |
 | cmfb_loop: worst margin | 105.6 deg | 109.7 deg | 110.2 deg | 84.2 deg |
 | cmfb_loop: CM error | -1.1 mV | -3.1 mV | -1.3 mV | -8.7 mV |
-| bias: tail current a weight, code 0 | 1.14 uA | 1.89 uA | 1.22 uA | 1.19 uA |
+| bias: tail current a weight, code 0 | 1.11 uA | 1.42 uA | 1.58 uA | 1.05 uA |
 | bias: vcm_core | 0.598 V | 0.644 V | 0.477 V | 0.665 V |
 | sf_in: gain | 0.975 | 0.973 | 0.981 | 0.973 |
 | sf_out: gain | 0.931 | 0.939 | 0.955 | 0.931 |
-| trim: searched code | 18 | 4 | 0 | 20 |
+| trim: searched code | 18 | 9 | 0 | 23 |
 
 The section bench prints its gains as a table and no figures, so it is not summarised here.
 
@@ -36,3 +36,5 @@ At ss_passives_low the trim search ends at code 0, the bottom of the range: slow
 At ss_hot the unit's output capacitance doubles (127 fF against about 60 fF elsewhere) and its output conductance rises to +2.9 % a side, because the loads near the edge of saturation at 1.62 V and 85 C. The chain was not run at this crossing.
 
 Every common-mode loop keeps at least 84 deg of margin in the block bench, and the followers and bias work at all four crossings.
+
+With the V/R kd_bias the trim search still ends at code 0 at ss with low passives, 1.62 V and -40 C, so the trim range does not cover that crossing. The tail current there is 1.58 uA a weight, the highest of the four, because the low resistors raise the V/R current while the units' Gm also rises with the low degeneration.

@@ -166,11 +166,15 @@ Bench noise_breakdown (make noise-breakdown) splits the input-referred noise at 
 
 **Rows still missed after three sizings.** Gain, HD3 and power have been measured on three netlists (benches ac, hd3 and power at tt, ss_cold and ff_hot). The first cut (39 units, code 19) gave -31 dBc of HD3 and 10.36 mW, with gain and ripple out of their rows. The second sizing on the schematic (58 units, codes 7, 13 and 3) gave HD3 of -38.8, -33.0 and -34.2 dBc, gain down to -2.38 dB at ff_hot and 11.46 mW. The same sizing with section 1 extracted (codes 12, 17 and 7) gives -35.2, -30.8 and -31.4 dBc, gain down to -3.51 dB at ff_hot and 12.82 mW, while ripple is now met at every corner (0.40, 0.59 and 0.16 dB). These are sizings of the whole chain rather than fixes aimed at each row, and each miss comes back to the unit (1.17 mS/mA at -45 dBc, output conductance that moves by 1.7 % of Gm from tt to ff_hot, noise factor 2.2). The rows stand in the pending list with these figures.
 
+**Burst delay is a phase delay.** A ten-cycle burst occupies about 2.5 MHz around 25 MHz, so the cross-correlation of bench function peaks where the carriers line up, at the phase delay of the tone, and the envelope only picks the period. pytest feeds the measurement a burst with 24 ns of group delay and 9 deg of extra phase lag and reads 24.99 ns, the phase delay. On the schematic chain at ss_cold (code 17 of the extracted table) the burst read 23.80 ns, where bench ac gave a phase delay of 23.51 ns and a group delay of 22.87 ns at 25 MHz. So most of the gap is the phase-delay error of the chain at 25 MHz, which its own row holds within 5 %, and about 0.3 ns remains, which we have not split between the large signal and the slope of the group delay across the burst.
+
+**V/R bias in the second cut's chain.** With kd_bias's V/R tail reference and the second cut's unit and sections, the trim search finds codes 11, 9 and 13 at tt, ss_cold and ff_hot (extracted section 1), against 12, 17 and 7 with the constant-gm core, so the corners need almost the same code. HD3 at 200 mVppd moves to -35.6, -35.1 and -30.3 dBc (from -35.2, -30.8 and -31.4), the gain at ff_hot to -3.80 to -3.71 dB (from -3.51 to -3.35), the delay sigma of 100 ss_cold samples to 0.082 ns (from 0.127), and the power to 12.73 mW. The ff_hot corner now carries less tail current than with the constant-gm core, which is where its HD3 and gain went.
+
 ## Behavioural model
 
 **The first cubic term had the wrong sign.** Bench model takes each unit's cubic term from two periods of its output current at 20 MHz. The first cut turned the third harmonic back by the phase of the drive as well as by the unit's own lag, which flips its sign, so every unit came out expanding (k3 of +0.72 /V2 at tt). The phase is now taken from the current against the drive alone, and pytest checks the term on made-up currents with a known k3 and lag. The units compress (k3 of -0.71, -1.58 and -0.38 /V2 at tt, ss_cold and ff_hot).
 
-**The model's noise reads high.** With every unit's noise factor from its own block run, the Verilog-A chain gives 71.9, 60.3 and 92.3 nV/rtHz at tt, ss_cold and ff_hot against 64.4, 53.3 and 83.9 from bench noise (bench model, extracted section 1, codes 12, 17 and 7). The cause is not found yet. No row judges the model's noise, and the noise figures of this IP come from bench noise.
+**The model's noise reads high.** With every unit's noise factor from its own block run, the Verilog-A chain gives 71.9, 60.3 and 92.3 nV/rtHz at tt, ss_cold and ff_hot against 64.4, 53.3 and 83.9 from bench noise (bench model, extracted section 1, codes 12, 17 and 7). The cause is not found yet. No row judges the model's noise, and the noise figures of this IP come from bench noise. With the model bench's block runs as they are now, the model reads 64.5, 53.1 and 83.2 nV/rtHz against 65.2, 53.4 and 84.8 from bench noise (extracted section 1, codes 11, 9 and 13), within 2.5 %. The cause of the earlier 12 % was not isolated.
 
 **The model's HD3 misses the ff_hot corner.** At 200 mVppd the model gives -34.8, -28.9 and -38.1 dBc against -35.2, -30.8 and -31.4 dBc from bench hd3 (make model-spectra). Its only nonlinearity is each unit's memoryless cubic, so at ff_hot most of the transistor chain's distortion comes from parts that the model holds linear (followers, output conductance, CMFB). The long spectra are trusted at tt and as trends only.
 
@@ -181,9 +185,9 @@ The kick and cmfb benches now find their nodes in the section netlists. Every kd
 
 **The tone leaves a steady CM ripple of several millivolts.** With a 200 mVppd, 20 MHz tone at the input, every node carries a common-mode ripple at 40 MHz from the even-order products of the units, 0.4 to 3.9 mVpp before and after the kick alike (bench kick, tt, code 0). Peak-to-peak alone would fail every node for a response that is not a settling fault. The bench therefore takes off the mean of the ten tone periods in the late window before it reads the peak-to-peak, which leaves 0.014 to 0.043 mV on the same run. A ringing node still reads its ringing: a 110 MHz tank kicked as the bench kicks it reads over 1 mV in pytest, and a 40 MHz ripple of 2.5 mVpp on a node that settles reads under 10 uV. An oscillation locked to a harmonic of the tone would be taken for the tone.
 
-**Code 31 oscillates under the tone.** At tt and code 31 eight of the nine nodes read 1.2 to 18.5 mV (section 1 node b the worst, section 3 node a 0.43 mV), and the same ripple is there before the kick. A rerun that saved the differential voltages shows a differential oscillation at 154 MHz, 122 mV in amplitude on section 1's node b and 17 mV at the chain output, steady from 0.5 to 2 us. The tone mixes it into the common mode at 134, 174 and 308 MHz. Without the tone the same code settles to 0.004 to 0.023 mV, so the oscillation needs the large signal to start. The cmfb bench cannot see it because it is a differential loop. The kick_settling row misses at tt for this reason, on the present sections. Code 0 settles (0.014 to 0.043 mV).
+**Code 31 oscillated under the tone with the constant-gm bias.** At tt and code 31 eight of the nine nodes read 1.2 to 18.5 mV (section 1 node b the worst, section 3 node a 0.43 mV), and the same ripple is there before the kick. A rerun that saved the differential voltages shows a differential oscillation at 154 MHz, 122 mV in amplitude on section 1's node b and 17 mV at the chain output, steady from 0.5 to 2 us. The tone mixes it into the common mode at 134, 174 and 308 MHz. Without the tone the same code settles to 0.004 to 0.023 mV, so the oscillation needs the large signal to start. The cmfb bench cannot see it because it is a differential loop. That run was on the schematic chain with the second cut's constant-gm kd_bias at code 31. With the V/R kd_bias and the drawn section 1, the same bench settles at every corner and both codes (0.0061 to 0.071 mV at tt, 0.014 to 0.093 mV at ss_cold, 0.0023 to 0.076 mV at ff_hot, bench kick, extracted section 1), so the cause is not found, and `make kick-nodes` is the tool for the next cut.
 
-**The trim table was searched on the extracted section.** With the layout key off, the chain is the schematic, and the table's code 12 gives a band-mean delay of 22.66 ns at tt against 23.09 ns at code 11 (bench trim_table), so table_error_lsb is -1 and the model's band delay is 22.60 to 22.76 ns (bench model_delay). Both rows miss at tt until `make trim` is run on the schematic chain. On this chain the MIM slip lifts the model's band delay to 24.98 to 25.49 ns at tt, into the window, so that fault is caught only once the table is right again. With code 7 at tt in a copy of the table, trim_table reads 0 (25.78, 25.16 and 24.59 ns at codes 6, 7 and 8), the model reads 25.01 to 25.53 ns, the MIM slip 27.43 to 28.05 ns, and the stale code (8) reads -1. The missing unit capacitance gives 6.79 to 7.01 ns and fails the row in any case.
+**Short benches against their faults.** With code 7 at tt in a copy of a schematic-chain table, trim_table reads 0 (25.78, 25.16 and 24.59 ns at codes 6, 7 and 8), the model reads 25.01 to 25.53 ns, the MIM slip 27.43 to 28.05 ns, and a stale code (8) reads -1. The missing unit capacitance gives 6.79 to 7.01 ns and fails the row in any case. A table left one code off moves the model's band delay by about 2.5 %, so the MIM slip is caught only while the table is right.
 
 **A floating MIM tied to vss hides in the group delay.** On a trial chain of the capacitively fed form (tt, code 31, where it delays 25.1 to 27.6 ns), section 2's floating MIM tied to vss brings the band delay to 24.6 to 25.3 ns, which the group_delay row would pass. Bench section_shape reads each section's gain at 300 MHz against its gain at 1 MHz, which an allpass keeps equal. It gives -4.5, -5.9 and -6.1 dB for the three trial sections and -13.2 dB for section 2 with the fault. The summing-node sections read -11.6 to -17.8 dB because of their summing-node poles, so the row (at least -10 dB) and its fault can only come in with the new sections.
 
@@ -235,7 +239,7 @@ The follower loss is -0.68 dB at tt. The fed trial lacks 982, 893 and 415 fF of 
 
 **Choice.** We keep the summing-node form. Its node b limit falls with the unit's capacitance (node b of section 2 reaches two thirds MIM at 25 units with the projected unit), while the fed form's limit comes from the next section's Cx and stays with any unit. The fed form's noise advantage in the table (about 7 nV/rtHz at tt) belongs to a netlist whose node b is overfull. Neither form meets the 36 nV/rtHz or 9 mW targets on the projected unit, so the third cut needs a unit with less capacitance and noise factor than projected here, or fewer units on node b.
 
-**Trial chain.** The fed trial sized on the projected unit (python3 -m kohdelay.sections --unit FILE --trial) simulated with the present unit: bench ac at tt (code 12) gave 35.61 to 37.50 ns, -12.21 to -10.85 % phase-delay error, 5.44 to 7.52 dB of gain and 2.08 dB of ripple, and bench noise at tt gave 50.1 nV/rtHz. The delay was long because the present unit brings 2.5 times the projected capacitance to every node. Because no form passes the MIM rule (see the next section), spice/ and the two section benches are back to the second cut's summing-node chain, and the trial netlists and kd_gain are no longer in the tree. `python3 -m kohdelay.sections --trial` writes them again, and the section benches then need node b as the section output and kd_gain between section 3 and kd_sf_out. Bench kick, kohdelay.noisebreak and kohdelay.model name the summing-node groups and nodes (bp, bn, gin, gd, ge, gl), so they cannot read fed netlists. The second cut's summing-node sections are kept in tests/cases/summing for the calibration test.
+**Trial chain.** The fed trial sized on the projected unit (python3 -m kohdelay.sections --unit FILE --trial) simulated with the present unit: bench ac at tt (code 12) gave 35.61 to 37.50 ns, -12.21 to -10.85 % phase-delay error, 5.44 to 7.52 dB of gain and 2.08 dB of ripple, and bench noise at tt gave 50.1 nV/rtHz. The delay was long because the present unit brings 2.5 times the projected capacitance to every node. Because no form passes the MIM rule (see the next section), spice/ and the two section benches are back to the second cut's summing-node chain, and the trial netlists and kd_gain are no longer in the tree. `python3 -m kohdelay.sections --trial` writes them again, and the section benches then need node b as the section output and kd_gain between section 3 and kd_sf_out. Benches kick and cmfb and the model now read the form from the netlist. kohdelay.noisebreak still names the summing-node groups and nodes, so it cannot read fed netlists. The second cut's summing-node sections are kept in tests/cases/summing for the calibration test.
 
 ## Synthesis, bounded wr/Q
 
