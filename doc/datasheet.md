@@ -38,13 +38,15 @@ Every unit carries a Gm proportional to 30 + code, so one code step moves every 
 
 | Corner | Code | Band-mean group delay |
 |---|---|---|
-| tt | 12 | 24.77 ns |
-| ss_cold | 17 | 25.02 ns |
-| ff_hot | 7 | 24.72 ns |
+| tt | 11 | 25.11 ns |
+| ss_cold | 9 | 25.22 ns |
+| ff_hot | 13 | 25.19 ns |
 
-The band-mean delays are from bench ac at those codes (make plots, extracted section 1). On the all-schematic chain the codes were 7, 13 and 3. The trim does not reach ss with low resistors and capacitors (see Known limits).
+The codes come from bench trim with kd_bias's V/R tail reference, and the band-mean delays from bench ac at those codes (extracted section 1). With the earlier constant-gm reference the codes were 12, 17 and 7. The trim does not reach ss with low resistors and capacitors (see Known limits).
 
 ## Performance
+
+The table and plots in this section are from the chain with the constant-gm kd_bias at codes 12, 17 and 7 and were not made again with the V/R tail reference. README.md gives every row with the V/R reference at codes 11, 9 and 13, from one run of each bench at each corner.
 
 Each figure names its source: extracted (section 1 from its drawn layout, the other blocks from their schematics), model (the Verilog-A chain) or schematic. The extracted and model figures come from `signoff run signoff/kohdelay.toml` in `bash .ci/run` on a fresh clone, at the codes of the trim table. A row marked not met stands in the pending list with its figure.
 
@@ -117,4 +119,4 @@ The section_delay row (2.58 to 2.88 ns) is not met. The section's nodes are set 
 
 ## Known limits
 
-Gain at ff_hot, HD3 at ss_cold and ff_hot, noise and power miss their limits. The noise row is out of reach with this unit after three sizings, because the output summing nodes and node a carry a noise factor of 2.2 on every Gm. At ss with low resistors and capacitors, 1.62 V and -40 C the trim search ends at code 0 (make crossings, schematic), so the trim range does not cover that crossing. Every such item stands in the pending list with its figure, and the design notes explain where each comes from.
+Gain at ff_hot, HD3 at ff_hot, noise and power miss their limits. Noise and power wait for the third cut's unit and sections, which are built and measured but have no sizing that keeps two thirds MIM on every node a and b (design notes). At ss with low resistors and capacitors, 1.62 V and -40 C the trim search ends at code 0 (make crossings, schematic), so the trim range does not cover that crossing. Every such item stands in the pending list with its figure, and the design notes explain where each comes from.
