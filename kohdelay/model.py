@@ -249,17 +249,12 @@ CHAIN_CELLS = {"kd_sf_in": "follower_in", "kd_sf_out": "follower_out", "kd_gain"
 
 def chain_blocks(root=ROOT):
     """(parameter table, cell, its four signal nets) of every block of the chain, in order."""
-    _, body = runner.take((root / "spice" / "kohdelay.spice").read_text(), "kohdelay")
     found = []
-    for line in body.splitlines()[1:-1]:
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("x"):
-            continue
-        cell = fields[-1]
+    for _, cell, nets in runner.instances(root):
         section = re.fullmatch(r"kd_allpass(\d+)", cell)
         table = f"section{section[1]}" if section else CHAIN_CELLS.get(cell)
         if table:
-            found.append((table, cell, fields[1:5]))
+            found.append((table, cell, nets[:4]))
     tables = [table for table, _, _ in found]
     if tables[:1] != ["follower_in"] or tables[-1:] != ["follower_out"] \
             or not all(f"section{k}" in tables for k in SECTIONS):

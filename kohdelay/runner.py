@@ -95,25 +95,27 @@ def ports(text, name):
     return [field for field in fields if "=" not in field and field.lower() != "params:"]
 
 
+def instances(root=ROOT):
+    """(instance, cell, nets) of every subcircuit instance of spice/kohdelay.spice, in order."""
+    _, body = take((root / "spice" / "kohdelay.spice").read_text(), "kohdelay")
+    for line in body.splitlines()[1:-1]:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            yield fields[0], fields[-1], fields[1:-1]
+
+
 def blocks(root=ROOT):
     """The chain's own SPICE blocks as (instance, cell, {port: net}), in the order of
     spice/kohdelay.spice: every instance whose cell has its own file in spice/."""
-    text = (root / "spice" / "kohdelay.spice").read_text()
-    _, body = take(text, "kohdelay")
     found = []
-    for line in body.splitlines()[1:-1]:
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("x"):
-            continue
-        cell = fields[-1]
+    for instance, cell, nets in instances(root):
         source = root / "spice" / f"{cell}.spice"
         if not source.is_file():
             continue
         names = ports(source.read_text(), cell)
-        nets = fields[1:-1]
         if len(nets) != len(names):
-            raise MeasureError(f"{fields[0]}: {len(nets)} nets on the {len(names)} ports of {cell}")
-        found.append((fields[0], cell, dict(zip(names, nets))))
+            raise MeasureError(f"{instance}: {len(nets)} nets on the {len(names)} ports of {cell}")
+        found.append((instance, cell, dict(zip(names, nets))))
     if not found:
         raise MeasureError("spice/kohdelay.spice instantiates none of the blocks in spice/")
     return found
