@@ -30,12 +30,13 @@ build/model/kohdelay.osdi: model/kohdelay.va
 fit:
 	$(PYTHON) -m kohdelay.synth
 
-# The committed sections are the second cut's, which no third-cut sizing replaces yet.
+# The committed sections: the summing-node form on the fit with wr/Q at most 2.5e8 rad/s,
+# sized under the MIM rule on the third-cut unit
 sections:
-	$(PYTHON) -m kohdelay.sections --second-cut
+	$(PYTHON) -m kohdelay.sections --bound 2.5e8
 
 # trim search at every corner, then the table that every deck includes
-trim: netlists extract
+trim: netlists
 	@codes=""; for corner in $(CORNERS); do \
 		code=$$(signoff sim $(CONFIG) trim --corner $$corner --out build/trim/$$corner \
 			| sed -n 's/^trim [a-z_]*: code=\([0-9]*\),.*/\1/p'); \
@@ -55,7 +56,7 @@ blocks: netlists
 	done; done
 
 # noise of every block and section node, referred to the input, at tt and ff_hot
-noise-breakdown: netlists extract
+noise-breakdown: netlists
 	@mkdir -p build/noise
 	@for corner in tt ff_hot; do \
 		signoff sim $(CONFIG) noise_breakdown --corner $$corner --out build/noise/$$corner \
@@ -65,7 +66,7 @@ noise-breakdown: netlists extract
 	done
 
 # 100 ss_cold samples with mismatch in kd_bias alone, outside CI
-bias-mismatch: netlists extract
+bias-mismatch: netlists
 	@rm -rf build/bias_mismatch
 	signoff sim benches/bias_mismatch.toml mismatch --corner ss_cold --samples 100 \
 		--out build/bias_mismatch > build/bias_mismatch.log 2>&1 \
@@ -143,8 +144,8 @@ extract: layout
 layout-plot: layout
 	$(PYTHON) layout/kd_plot.py build/layout/kd_allpass1.gds doc/kd_allpass1_layout.png --width 1200
 
-# the drawn section is judged from what make layout and make extract write
-signoff: layout extract
+# The present drawing script cannot draw the third-cut kd_ota, so make signoff builds no
+# layout; kd_allpass1's drawn checks stand in signoff/pending until the section is redrawn.
 
 # datasheet plots, outside CI
 
@@ -158,7 +159,7 @@ PLOT_RUNS := $(foreach b,ac noise_density,$(CORNERS:%=$(b).%)) mismatch.ss_cold
 # each run in build/plots/BENCH.CORNER with its log beside it, then the three PNGs in doc.
 # signoff sim exits 1 on a missed row too, so a run counts as done when its summary line
 # holds figures. 100 samples at PLOT_JOBS=2 take about 35 minutes; PLOT_SAMPLES=4 for a look.
-plots: netlists extract
+plots: netlists
 	@mkdir -p build/plots
 	@for run in $(PLOT_RUNS); do \
 		bench=$${run%%.*}; corner=$${run#*.}; samples=; \
@@ -187,7 +188,7 @@ STUDY_SEED ?= 1
 # The model bench at every corner, each run in build/studies/model/CORNER, then HD3 and IM3
 # against swing from long transients of the model chain. signoff sim exits 1 on a missed
 # row too, so a run counts as done when its summary line holds figures.
-model-spectra: model netlists extract
+model-spectra: model netlists
 	@mkdir -p $(STUDIES)/model
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(STUDIES)/model/$$corner \
@@ -200,7 +201,7 @@ model-spectra: model netlists extract
 
 # The model bench and STUDY_SAMPLES unit samples at ss_cold, then STUDY_CHANNELS model chains
 # with drawn units and MIM devices, and the histogram in doc. 30 samples take about 2 minutes.
-model-array: model netlists extract
+model-array: model netlists
 	@mkdir -p $(STUDIES)/model
 	@signoff sim $(CONFIG) model --corner ss_cold -j 1 --out $(STUDIES)/model/ss_cold \
 		> $(STUDIES)/model/ss_cold.log 2>&1; status=$$?; \

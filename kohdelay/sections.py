@@ -11,6 +11,8 @@ from kohdelay.wrdata import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 TAILS = "tl0 tl1 tl2 tl3 tl4 tl5"
+# the second cut's unit figures, kept beside its sections
+SECOND_CUT_UNIT = ROOT / "tests" / "cases" / "summing" / "unit.toml"
 PINS = {"in": ("inp", "inn"), "a": ("ap", "an"), "b": ("bp", "bn"), "o": ("outp", "outn")}
 # in the fed form node b is the section output
 FED_PINS = {"in": ("inp", "inn"), "a": ("ap", "an"), "b": ("outp", "outn")}
@@ -157,12 +159,12 @@ def main(argv):
     parser.add_argument("--bound", type=float, metavar="RAD_S",
                         help="size on the best fit with wr/Q at most this in every section")
     args = parser.parse_args(argv)
-    unit_file = args.unit or UNIT_FILE
+    unit_file = args.unit or (SECOND_CUT_UNIT if args.second_cut else UNIT_FILE)
     unit = at_code(load_unit("tt", unit_file), SIZING_CODE)
     sections = fit() if args.bound is None else use_bound(args.bound)
 
     if args.second_cut:
-        sizing = size(unit, sections, rank=second_cut_ranking)
+        sizing = size(unit, sections, rank=second_cut_ranking, rule=False)
         for index in (1, 2, 3):
             (ROOT / "spice" / f"kd_allpass{index}.spice").write_text(
                 section_text(index, sizing, "--second-cut"))
@@ -173,8 +175,10 @@ def main(argv):
         if not meets_mim_rule(sizing.shares) and not args.trial:
             raise MeasureError("the summing-node sizing leaves a node a or b under two thirds "
                                f"MIM with {unit_file}; --trial writes it all the same")
+        options = "--form summing" + (f" --bound {args.bound:g}" if args.bound else "")
         for index in (1, 2, 3):
-            (ROOT / "spice" / f"kd_allpass{index}.spice").write_text(section_text(index, sizing))
+            (ROOT / "spice" / f"kd_allpass{index}.spice").write_text(
+                section_text(index, sizing, options))
         return
 
     sizing = fed_size(unit, sections, unit_file)

@@ -949,9 +949,16 @@ GAIN_BINS = 6
 # largest error of a set's fit to its section's delay, against the target delay
 SHARE_ERROR = 0.05
 
+# The screen refuses a set whose fitted nodes a or b hold less MIM than this. It sits a
+# little above two thirds because the capacitor fit of the whole chain moves each node by a
+# few percent, and the final sizing is judged against MIM_SHARE itself.
+SCREEN_SHARE = 0.68
 
-def screen(fr, q, unit, load, most, load_loss=0.0):
-    """Figures of every unit set for one section, vectorised over the sets."""
+
+def screen(fr, q, unit, load, most, load_loss=0.0, rule=True):
+    """Figures of every unit set for one section, vectorised over the sets. With rule, sets
+    under SCREEN_SHARE MIM on node a or b are dropped here, before the fronts keep only the
+    quietest sets, so that the quietest sets cannot crowd out the ones that keep the rule."""
     sets = Sets(unit_sets(most), unit, load, load_loss)
     total_a, total_b, error = fit_sets(sets, fr, q)
     keep = error <= SHARE_ERROR
@@ -973,8 +980,12 @@ def screen(fr, q, unit, load, most, load_loss=0.0):
            + np.abs(to_o)**2 * ((c["gd"] + c["ge"] + c["gl"]) * kf + sense))
     gain = np.abs(vo)
     peak = np.maximum(np.maximum(np.abs(va), np.abs(vb)), np.maximum(gain, 1.0))
-    return Front(sets.counts, total_a, total_b, gain, peak, psd / gain[:, -1]**2,
-                 1 - sets.parasitic_a / total_a, 1 - sets.parasitic_b / total_b)
+    front = Front(sets.counts, total_a, total_b, gain, peak, psd / gain[:, -1]**2,
+                  1 - sets.parasitic_a / total_a, 1 - sets.parasitic_b / total_b)
+    if rule:
+        front = front.take(np.nonzero((front.share_a >= SCREEN_SHARE)
+                                      & (front.share_b >= SCREEN_SHARE))[0])
+    return front
 
 
 def pareto(front):
@@ -1293,7 +1304,7 @@ def second_cut_ranking(sizing):
 
 
 def size(unit=None, sections=None, budgets=(35, 40, 45, 50, 55, 60), most=24, tries=1,
-         rank=ranking):
+         rank=ranking, rule=True):
     """Fit, screen unit counts for each budget of units, then fit and lay out the capacitors
     of the best few sets of each and keep the first by ranking.
 
@@ -1302,7 +1313,7 @@ def size(unit=None, sections=None, budgets=(35, 40, 45, 50, 55, 60), most=24, tr
     sizing.misses lists what it misses."""
     unit = unit or load_unit("tt")
     sections = sections or fit()
-    fronts = screen_all(sections, unit, most)
+    fronts = screen_all(sections, unit, most, rule)
     found = [best for _, best in best_by_budget(fronts, sections, unit, budgets, tries, rank)
              if best is not None]
     if not found:
@@ -1326,7 +1337,7 @@ def best_by_budget(fronts, sections, unit, budgets, tries, rank=ranking):
 LOADS = range(2, 11)
 
 
-def screen_all(sections, unit, most):
+def screen_all(sections, unit, most, rule=True):
     """Pareto fronts of the three sections: the first two as {next section's input units:
     front}, the last one loaded by the output follower, as {None: front}."""
     fronts = []
@@ -1335,7 +1346,7 @@ def screen_all(sections, unit, most):
         for units in loads:
             load = (unit.follower_out_cin if units is None else units * unit.cin) + WIRE_CHAIN
             loss = unit.follower_out_loss if units is None else 0.0
-            front = pareto(screen(fr, q, unit, load, most, loss))
+            front = pareto(screen(fr, q, unit, load, most, loss, rule))
             if len(front.counts):
                 fronts[-1][units] = front
     return fronts

@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 280 200 0 0 {name=l22 sig_type=std_logic lab=tl0}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {a 0.5 um finger carries half a 2 um one: 7.5 in all} 360 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MRI0
-L=1
-W=4.7
+L=0.5
+W=3.36
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,8 +118,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 430 0 1 {name=l24 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l25 sig_type=std_logic lab=rtail0}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l26 sig_type=std_logic lab=vcm_core}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l27 sig_type=std_logic lab=rtail0}
-T {input at the unit's current density, gate on vcm_core} 60 360 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l27 sig_type=std_logic lab=vdd}
+T {input at the unit's current density, gate on vcm_core, n-well on vdd like the unit} 60 360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MRT1a
 L=4
 W=0.5
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 580 200 0 0 {name=l30 sig_type=std_logic lab=tl1}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {weight 1: a quarter finger, 0.5 um at L=4} 660 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=MRI1
-L=1
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -156,7 +156,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 620 430 0 1 {name=l32 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l33 sig_type=std_logic lab=rtail1}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l34 sig_type=std_logic lab=vcm_core}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l35 sig_type=std_logic lab=rtail1}
+C {devices/lab_pin.sym} 620 400 0 1 {name=l35 sig_type=std_logic lab=vdd}
 T {input of slice 1} 660 360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MRT2a
 L=2
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 880 200 0 0 {name=l38 sig_type=std_logic lab=tl2}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l39 sig_type=std_logic lab=vdd}
 T {weight 2: half a finger, 0.5 um} 960 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=MRI2
-L=1
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -194,7 +194,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 920 430 0 1 {name=l40 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l41 sig_type=std_logic lab=rtail2}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l42 sig_type=std_logic lab=vcm_core}
-C {devices/lab_pin.sym} 920 400 0 1 {name=l43 sig_type=std_logic lab=rtail2}
+C {devices/lab_pin.sym} 920 400 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {input of slice 2} 960 360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MRT3a
 L=2
@@ -216,8 +216,8 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l46 sig_type=std_logic lab=tl3}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l47 sig_type=std_logic lab=vdd}
 T {weight 4: one finger} 1260 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MRI3
-L=1
-W=0.6
+L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -232,7 +232,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l48 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l49 sig_type=std_logic lab=rtail3}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l50 sig_type=std_logic lab=vcm_core}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l51 sig_type=std_logic lab=rtail3}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l51 sig_type=std_logic lab=vdd}
 T {input of slice 3} 1260 360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MRT4a
 L=2
@@ -254,8 +254,8 @@ C {devices/lab_pin.sym} 1480 200 0 0 {name=l54 sig_type=std_logic lab=tl4}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l55 sig_type=std_logic lab=vdd}
 T {weight 8: two fingers} 1560 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=MRI4
-L=1
-W=1.2
+L=0.5
+W=0.84
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -270,7 +270,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l56 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l57 sig_type=std_logic lab=rtail4}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l58 sig_type=std_logic lab=vcm_core}
-C {devices/lab_pin.sym} 1520 400 0 1 {name=l59 sig_type=std_logic lab=rtail4}
+C {devices/lab_pin.sym} 1520 400 0 1 {name=l59 sig_type=std_logic lab=vdd}
 T {input of slice 4} 1560 360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MRT5a
 L=2
@@ -292,8 +292,8 @@ C {devices/lab_pin.sym} 1780 200 0 0 {name=l62 sig_type=std_logic lab=tl5}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l63 sig_type=std_logic lab=vdd}
 T {weight 16: four fingers} 1860 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 400 0 0 {name=MRI5
-L=1
-W=2.4
+L=0.5
+W=1.68
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -308,12 +308,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1820 430 0 1 {name=l64 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l65 sig_type=std_logic lab=rtail5}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l66 sig_type=std_logic lab=vcm_core}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l67 sig_type=std_logic lab=rtail5}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=l67 sig_type=std_logic lab=vdd}
 T {input of slice 5} 1860 360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MRL
-L=2
-W=10
-nf=2
+L=1
+W=4.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 20 620 0 1 {name=l68 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l69 sig_type=std_logic lab=rdeg1}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l70 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {quarter of the unit's loads (W=30 and 10, L=2), diode on vbl} 60 610 0 0 0.25 0.25 {}
+T {W=4.5 L=1, a quarter of the unit's W=20 less 10 % for the cancelling pair's current into the outputs, diode on vbl} 60 610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 850 0 0 {name=RRD0
 W=2.85
 L=28.5
@@ -504,9 +504,9 @@ C {devices/lab_pin.sym} 1780 1200 0 0 {name=l110 sig_type=std_logic lab=tl5}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l111 sig_type=std_logic lab=vdd}
 T {copy of MRT5a} 1860 1160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1450 0 0 {name=MD
-L=2
-W=10
-nf=2
+L=1
+W=4.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1103,5 +1103,5 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 600 4370 0 1 {name=l241 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 600 4430 0 1 {name=l242 sig_type=std_logic lab=vss}
 T {estimated wire load} 640 4380 0 0 0.25 0.25 {}
-T {The replica assumes kd_ota's tails of W=2 L=2 a weight, lvt inputs of 0.6 a weight at L=1, loads W=30 and 10 at L=2,} -40 4520 0 0 0.3 0.3 {}
+T {The replica assumes kd_ota's tails of W=2 L=2 a weight, lvt inputs of 0.42 a weight at L=0.5 with the n-well on vdd, loads W=15 and 5 at L=1,} -40 4520 0 0 0.3 0.3 {}
 T {and RLP of W=2.85 L=28.5. When those change, MRT, MRI, MRL and RRD change with them, and MBT, MD and RDD follow.} -40 4560 0 0 0.3 0.3 {}
