@@ -28,7 +28,7 @@ build/model/kohdelay.osdi: model/kohdelay.va
 	openvaf $< -o $@
 
 fit:
-	$(PYTHON) -m kohdelay.synth
+	$(PYTHON) -m kohdelay.synth --bound 2.5e8
 
 # The committed sections: the summing-node form on the fit with wr/Q at most 2.5e8 rad/s,
 # sized under the MIM rule on the third-cut unit
@@ -61,7 +61,8 @@ noise-breakdown: netlists
 	@for corner in tt ff_hot; do \
 		signoff sim $(CONFIG) noise_breakdown --corner $$corner --out build/noise/$$corner \
 			> build/noise/$$corner.log 2>&1 || { cat build/noise/$$corner.log; exit 1; }; \
-		echo "$$corner:"; grep -E '^ +[a-z0-9_]+ +[0-9.]+ nV/rtHz' build/noise/$$corner.log \
+		echo "$$corner:"; grep -E '^[a-z0-9_]+ +[0-9.]+ nV/rtHz' \
+			build/noise/$$corner/spec/noise_breakdown/$$corner/post.log \
 			|| { echo "no breakdown at $$corner"; exit 1; }; \
 	done
 
@@ -102,7 +103,9 @@ signoff: netlists model
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+# pytest runs beside the sign-off runs, which leave cores idle at their start and end
+check:
+	@$(MAKE) --no-print-directory -j2 test signoff
 
 clean:
 	rm -rf build

@@ -198,9 +198,9 @@ Review of the stable chain with section 1 drawn
 
 The stable chain was read again with the calibrated synthesis model, three short runs of
 bench ota and one run of ``bash .ci/run`` on a fresh clone. The third cut that it asked for
-is only partly built: the bias and the benches changed, while the unit and the section form
-were built and measured but not put into the chain, because no sizing of either form keeps
-two thirds MIM on every node a and b with the unit reached so far.
+is now in the chain on the schematic: the low-capacitance unit, the V/R bias and summing-node
+sections sized under the MIM rule. The capacitively fed form was built in the synthesis and
+compared, but it is not used. The drawn section waits for a new drawing script.
 
 .. list-table::
    :header-rows: 1
@@ -216,13 +216,13 @@ two thirds MIM on every node a and b with the unit reached so far.
        0.035 on nodes a and b), because kd_ota carried 1.5 ns of input plus
        output capacitance per Gm, and the drawn section 1 ran 68 % slow.
      - serious
-     - A third-cut kd_ota with 0.62 to 0.63 ns per Gm was built (short dense
-       inputs, one device and one resistor a slice), and the sizing now refuses
-       any node a or b under two thirds MIM. No sizing passes on that unit in
-       either form, so the chain keeps the second cut's unit and sections.
-     - ``make fit`` prints every node's share; doc/notes.md (kd_ota, third cut;
-       Synthesis, third cut; Synthesis, bounded wr/Q); row section_delay of
-       kd_allpass1 (pending).
+     - The third-cut kd_ota carries 0.62 to 0.63 ns of input plus output
+       capacitance per Gm (short dense inputs, one device and one resistor a
+       slice). The synthesis screen now drops any unit set under two thirds MIM
+       on node a or b before it keeps the quietest sets, and the sections in the
+       chain hold 0.71 to 0.88 of every node a and b in MIM.
+     - ``make fit`` prints every node's share; doc/notes.md (Third cut in the
+       chain); row section_delay of kd_allpass1 (pending until it is drawn).
    * - D8
      - The summing nodes carried 57 % of the noise, and the capacitively fed
        form was expected to reach about 36 nV/rtHz at ff_hot in 37 units.
@@ -230,8 +230,9 @@ two thirds MIM on every node a and b with the unit reached so far.
      - The fed form is in kohdelay.synth beside the summing-node form. Its
        estimate left out the next section's floating MIM, which also sits on
        node b, so K falls near 0.5 in every section and the chain needs a gain
-       stage of about 7. Compared on the calibrated model, neither form reaches
-       the noise target, and the summing-node form is kept.
+       stage of about 7. Under the MIM rule only the summing-node form has a
+       sizing, and it is in the chain: 57.9 and 78.2 nV/rtHz at tt and
+       ff_hot, against 65.2 and 84.8 before.
      - The form comparison in doc/notes.md; row input_noise (pending);
        pytest of the fed form against its analytic transfer function.
    * - D9
@@ -240,17 +241,18 @@ two thirds MIM on every node a and b with the unit reached so far.
      - serious
      - The third-cut unit cancels with a pair whose tail follows the load
        current, at -3.4 to +2.7 % a side over codes 0 to 31 and the three
-       corners. It is not in the chain yet, so the chain still has the
-       second cut's finger.
+       corners. In the chain the gain at ff_hot rose from -3.80 to -3.29 dB
+       at worst, and the spread from tt to ff_hot is still about 2.3 dB.
      - Bench ota (gout_pct at codes 0 and 31 and the table code); row
-       insertion_gain (pending).
+       insertion_gain (pending at ff_hot).
    * - D10
      - The constant-gm bias let the units' I R fall at ss_cold, which took the
        unit from -44.6 to -38.5 dBc under kd_bias.
      - serious
      - kd_bias sets the tail line by a V/R loop: an amplifier holds vcm across
        a resistor of the units' own res_high_po strips, so every unit's tail
-       current times its degeneration is a ratio of strips times 1.05 V.
+       current times its degeneration is a ratio of strips times 1.05 V. With
+       the third-cut unit, HD3 is -47.9, -47.2 and -46.2 dBc.
      - Bench ota under kd_bias at the table code; row hd3 at every corner;
        rows bias_startup and bias_loop_margin.
    * - D11
@@ -265,9 +267,10 @@ two thirds MIM on every node a and b with the unit reached so far.
      - The layout was a netlist-driven generator that drew kd_ota as a 340 um
        column.
      - moderate
-     - None yet. The drawing is redone once the third cut's unit is in the
-       chain. Until then the drawn second-cut section stays in the chain.
-     - kd_allpass1's DRC, LVS and section_delay rows.
+     - None yet. The present script cannot draw the third-cut unit, so
+       kd_allpass1 lost its layout key in the chain and the chain runs on the
+       schematic until the section is redrawn by a short script.
+     - kd_allpass1's DRC, LVS and section_delay rows (pending).
    * - D13
      - The kick bench kicked all nodes at once at the table code with the
        input at DC.
@@ -275,9 +278,9 @@ two thirds MIM on every node a and b with the unit reached so far.
      - Bench kick runs codes 0 and 31 with a 200 mVppd, 20 MHz tone at the
        input, and ``make kick-nodes`` kicks one node at a time. The new bench
        found a differential oscillation of the second-cut sections at code 31
-       under the tone.
-     - Row kick_settling (pending at code 31); pytest of the kick
-       measurement on a ringing and a settling case.
+       under the tone, which the V/R bias and the third cut no longer show.
+     - Row kick_settling at every corner; pytest of the kick measurement on a
+       ringing and a settling case.
    * - D14
      - CI took 3947 s, with two faults aimed at the longest benches.
      - moderate
@@ -285,4 +288,6 @@ two thirds MIM on every node a and b with the unit reached so far.
        the Verilog-A chain alone (bench model_delay), the stale code fails a
        check of the table code and its two neighbours (bench trim_table), and
        the CMFB fault fails the margin of one kd_cmfb loop (bench cmfb_loop).
-     - The CI time in the pending list.
+       The kick and cmfb benches run their two codes side by side, and pytest
+       runs beside the sign-off runs.
+     - The time that ``bash .ci/run`` prints for ``make check``.

@@ -4,6 +4,7 @@ late ripple of every sensed node after a common-mode kick."""
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -439,9 +440,12 @@ def run_kick(args):
                   f"there, {ripple[worst] * 1e3:.4f} mV worst ({worst})", file=sys.stderr)
             figures.append(("cm_ripple_mv", ripple[loop.key] * 1e3, 4))
     else:
-        for code in CODES:
-            ripple = kick_run(folder, f"kick_code{code:02d}", header, netlist, chain, code,
-                              found, found)
+        # one ngspice run a code, side by side, to shorten the bench's wall time
+        with ThreadPoolExecutor(len(CODES)) as pool:
+            ripples = list(pool.map(
+                lambda code: kick_run(folder, f"kick_code{code:02d}", header, netlist, chain,
+                                      code, found, found), CODES))
+        for code, ripple in zip(CODES, ripples):
             for loop in found:
                 print(f"code {code:2d} {loop}: {ripple[loop.key] * 1e3:.4f} mV",
                       file=sys.stderr)
@@ -460,9 +464,12 @@ def run_bench(args):
     cells, copies = probe_copies(folder, netlist, found)
     chain = runner.chain(runner.subcircuits(cells.read_text()), copies, ROOT)
 
+    with ThreadPoolExecutor(len(CODES)) as pool:
+        points = list(pool.map(
+            lambda code: simulate(folder, corner, code, header, cells, chain, found), CODES))
+
     figures = []
-    for code in CODES:
-        core, nodes = simulate(folder, corner, code, header, cells, chain, found)
+    for code, (core, nodes) in zip(CODES, points):
         for loop in found:
             error = nodes[loop.key] - core
             print(f"code {code:2d} {loop}: CM {nodes[loop.key]:.1f} mV, {error:+.1f} mV "

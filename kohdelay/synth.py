@@ -103,9 +103,9 @@ IN_SITU = {
     "ff_hot": (22.6e-15, 0.0, 1.213, 499.0, 262e-15, -10.6e-6),
 }
 
-# Bench ota at other codes (its deck with `.param code` changed), per corner: gm_us,
-# current_ua, cin_ff, cout_ff, per-side gout_pct and noise_factor. The unit file holds
-# code 14, and the model scales it by these ratios. At ss_cold the loads leave saturation
+# The second cut's unit at other codes, for unit files without a code table of their own:
+# bench ota with its code changed, per corner, gm_us, current_ua, cin_ff, cout_ff, per-side
+# gout_pct and noise_factor. The model scales the file's code by these ratios. At ss_cold the loads leave saturation
 # towards code 31, so cout and gout rise steeply there.
 CODE_TABLE = {
     "tt": {
@@ -383,6 +383,8 @@ class Unit:
     follower_in_own: float = SF_IN_OWN
     follower_out_loss: float = 0.0
     calibrated: bool = False
+    # {code: (gm_us, current_ua, cin_ff, cout_ff, gout_pct a side, F)} from the unit file
+    code_table: dict = field(default=None, repr=False)
 
     @property
     def kt4(self):
@@ -442,6 +444,19 @@ def load_unit(corner="tt", path=UNIT_FILE, calibrated=True):
         raise MeasureError(f"{path}: [{corner}] code {code!r} is not a whole number from 0 to "
                            f"{CODES[-1]}")
 
+    code_table = None
+    if "codes" in table:
+        code_table = {}
+        for key, row in table["codes"].items():
+            if not key.isdigit() or int(key) not in CODES or not isinstance(row, list) \
+                    or len(row) != 6 or not all(isinstance(x, (int, float)) for x in row):
+                raise MeasureError(f"{path}: [{corner}.codes] {key} is not a code with six "
+                                   "figures")
+            code_table[int(key)] = tuple(float(x) for x in row)
+        if code not in code_table or len(code_table) < 2:
+            raise MeasureError(f"{path}: [{corner}.codes] must hold the file's code {code} "
+                               "and at least one other")
+
     gm = positive("gm_us") * 1e-6
     temperature, cap_corner = CORNERS[corner]
     pole = positive("follower_in_pole_mhz") * 1e6
@@ -460,12 +475,16 @@ def load_unit(corner="tt", path=UNIT_FILE, calibrated=True):
         # one sense resistor a side is 1/(2R) in the half-circuit equations
         cmfb_g=1 / (2 * positive("cmfb_sense_kohm") * 1e3), cmfb_c=value("cmfb_cin_ff") * 1e-15,
         mim=read_mim(cap_corner), source=str(path), code=code, bias=bias,
-        follower_in_ohms=1 / (2 * math.pi * pole * (SF_IN_OWN + SF_IN_BENCH_LOAD)))
+        follower_in_ohms=1 / (2 * math.pi * pole * (SF_IN_OWN + SF_IN_BENCH_LOAD)),
+        code_table=code_table)
     if not calibrated:
         return unit
     node, shift, scale, ohms, own, loss = IN_SITU[corner]
+    # A unit taken under kd_bias already has the chain's tail current and output conductance.
+    # Bench section_alone on the third-cut sections (code 14, tt and ff_hot) matched the
+    # bench gain within 0.1 dB without the shift and missed by up to 0.45 dB with it.
     if bias == "kd_bias":
-        scale = 1.0
+        scale, shift = 1.0, 0.0
     return Unit(**{**unit.__dict__, "gm": unit.gm * scale, "current": unit.current * scale,
                    "gout": unit.gout * scale + shift, "cmfb_c": unit.cmfb_c + node,
                    "follower_in_ohms": ohms, "follower_in_own": own, "follower_out_loss": loss,
@@ -476,9 +495,9 @@ def at_code(unit, code):
     """The unit at another trim code, from the code-14 figures and the code table ratios."""
     if code not in CODES:
         raise MeasureError(f"code {code} is outside 0 to {CODES[-1]}")
-    if unit.corner not in CODE_TABLE:
+    table = unit.code_table or CODE_TABLE.get(unit.corner)
+    if table is None:
         raise MeasureError(f"no code table for corner {unit.corner}")
-    table = CODE_TABLE[unit.corner]
     codes = sorted(table)
     columns = np.array([table[k] for k in codes]).T
     here = [float(np.interp(code, codes, column)) for column in columns]
@@ -1308,9 +1327,9 @@ def size(unit=None, sections=None, budgets=(35, 40, 45, 50, 55, 60), most=24, tr
     """Fit, screen unit counts for each budget of units, then fit and lay out the capacitors
     of the best few sets of each and keep the first by ranking.
 
-    With the present kd_ota no set meets every limit (node b has no room for two thirds
-    MIM, and ff_hot sits about 3 dB below tt), so the sizing is the best by ranking and
-    sizing.misses lists what it misses."""
+    With the present kd_ota no set meets every limit (ff_hot sits about 3 dB below tt, and
+    noise and current miss), so the sizing is the best by ranking and sizing.misses lists
+    what it misses."""
     unit = unit or load_unit("tt")
     sections = sections or fit()
     fronts = screen_all(sections, unit, most, rule)
@@ -2301,11 +2320,15 @@ def calibrate(corner, code, folder, netlists=None):
         unit = models["calibrated"]
         section = section_model(k, drawn, unit)
 
+        # A broad section's band delay is not monotonic in gm near its own fr, so the scale
+        # is the best fit to the bench's delay rather than a root of the mean error.
         def mismatch(scale):
             scaled = Unit(**{**unit.__dict__, "gm": unit.gm * scale, "gout": unit.gout * scale})
-            return np.mean(group_delay(section.response(scaled, frequency)) - bench_gd)
+            return np.mean((group_delay(section.response(scaled, frequency)) - bench_gd)**2)
 
-        figures.append((f"section{k}_gm_scale", optimize.brentq(mismatch, 0.5, 2.0), 4))
+        best = optimize.minimize_scalar(mismatch, bounds=(0.5, 2.0), method="bounded",
+                                        options={"xatol": 1e-5})
+        figures.append((f"section{k}_gm_scale", best.x, 4))
     cli.emit(figures)
 
 
@@ -2468,7 +2491,11 @@ def main(argv):
                     for k, (fr, q) in enumerate(sections, 1)
                     for name, value, digits in (("mhz", fr / 1e6, 3), ("q", q, 4))])
     unit = at_code(load_unit("tt", args.unit), SIZING_CODE)
-    sizing = size(unit, sections)
+    try:
+        sizing = size(unit, sections)
+    except MeasureError:
+        # no set keeps the MIM rule on this fit, so report the best without it as a trial
+        sizing = size(unit, sections, rule=False)
     trade = tradeoff(sections, unit) if args.tradeoff else ()
 
     # the capacitively fed form, under the MIM rule and as a trial without it

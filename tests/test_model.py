@@ -109,8 +109,8 @@ def test_spice_numbers():
 
 def test_unit_paths_of_section_1():
     body = model.subcircuit((ROOT / "spice" / "kd_allpass1.spice").read_text(), "kd_allpass1")
-    assert model.unit_paths(body) == {"nab": 3, "nba": 3, "nq": 1, "nin": 3, "nd": 3,
-                                      "ne": 2, "nl": 3}
+    assert model.unit_paths(body) == {"nab": 3, "nba": 3, "nq": 1, "nin": 2, "nd": 1,
+                                      "ne": 1, "nl": 1}
 
 
 def test_unit_on_an_unknown_path():

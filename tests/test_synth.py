@@ -12,6 +12,7 @@ from kohdelay.wrdata import MeasureError
 
 
 ESTIMATE = Path(__file__).parent / "cases" / "unit_estimate.toml"
+SECOND_CUT_UNIT = Path(__file__).parent / "cases" / "summing" / "unit.toml"
 
 
 # fit
@@ -168,6 +169,8 @@ def test_unit_file_says_how_it_was_taken(tmp_path):
     assert new.bias == "kd_bias" and new.gm == pytest.approx(raw.gm)
     assert new.current == pytest.approx(raw.current)
     assert new.cmfb_c == pytest.approx(old.cmfb_c)
+    # nor the output conductance shift, which kd_bias already holds
+    assert new.gout == pytest.approx(raw.gout)
 
     # a corner's own code wins over the file's, and at_code starts from it
     path.write_text('bias = "kd_bias"\ncode = 14\n'
@@ -193,7 +196,7 @@ def test_unit_at_its_own_code_is_unchanged():
 
 
 def test_unit_at_code_0():
-    unit = synth.load_unit()
+    unit = synth.load_unit("tt", SECOND_CUT_UNIT)
     low = synth.at_code(unit, 0)
     # bench ota at tt: 85.742 uS, 119.14 fF, gout -3.4378 % a side at code 0
     assert low.gm == pytest.approx(unit.gm * 85.742 / 127.0)
@@ -218,8 +221,30 @@ def test_input_follower_pole_follows_its_load():
     assert np.angle(calibrated.follower_in(500e-15, [corner])[0]) == pytest.approx(-math.pi / 4)
 
 
+def test_unit_file_code_table():
+    # the third-cut unit carries its own bench ota rows, 140.6 uS at 14 and 95.9 uS at 0
+    unit = synth.load_unit("tt")
+    assert unit.code_table is not None
+    low = synth.at_code(unit, 0)
+    assert low.gm == pytest.approx(unit.gm * 95.9 / 140.6)
+    assert low.gout / low.gm * 100 == pytest.approx(unit.gout / unit.gm * 100
+                                                    + (-2.27 + 1.43) / 2)
+
+
+def test_unit_file_code_table_must_hold_its_code(tmp_path):
+    path = tmp_path / "unit.toml"
+    text = synth.UNIT_FILE.read_text()
+    path.write_text(text.replace("14 = [140.6", "15 = [140.6", 1))
+    with pytest.raises(MeasureError, match="code 14"):
+        synth.load_unit("tt", path)
+    path.write_text(text.replace("0 = [95.9, 78.9", "0 = [95.9, 78.9, 1", 1))
+    with pytest.raises(MeasureError, match="six figures"):
+        synth.load_unit("tt", path)
+
+
 def test_in_situ_corrections():
-    raw, unit = synth.load_unit("ff_hot", calibrated=False), synth.load_unit("ff_hot")
+    raw = synth.load_unit("ff_hot", SECOND_CUT_UNIT, calibrated=False)
+    unit = synth.load_unit("ff_hot", SECOND_CUT_UNIT)
     node, shift, scale, *_ = synth.IN_SITU["ff_hot"]
     assert unit.calibrated and not raw.calibrated
     assert unit.gm == pytest.approx(raw.gm * scale)

@@ -11,7 +11,7 @@ The three signed-off corners pair slow devices with cold, high passives and low 
 
 ## Results
 
-Figures are from runs of each bench at each crossing on the schematic. The bias and trim rows were run again with the V/R kd_bias. The ota, cmfb_loop, sf_in and sf_out rows are from the constant-gm kd_bias and were not run again.
+Figures are from runs of each bench at each crossing on the schematic. The trim row was run again on the third cut (its unit and sections), and the bias row with the V/R kd_bias on the second cut. The ota, cmfb_loop, sf_in and sf_out rows are from the second cut's unit and the constant-gm kd_bias and were not run again.
 
 | Bench and figure | ss_hot | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ Figures are from runs of each bench at each crossing on the schematic. The bias 
 | bias: vcm_core | 0.598 V | 0.644 V | 0.477 V | 0.665 V |
 | sf_in: gain | 0.975 | 0.973 | 0.981 | 0.973 |
 | sf_out: gain | 0.931 | 0.939 | 0.955 | 0.931 |
-| trim: searched code | 18 | 9 | 0 | 23 |
+| trim: searched code | 22 | 5 | 0 | 21 |
 
 The section bench prints its gains as a table and no figures, so it is not summarised here.
 
@@ -38,3 +38,5 @@ At ss_hot the unit's output capacitance doubles (127 fF against about 60 fF else
 Every common-mode loop keeps at least 84 deg of margin in the block bench, and the followers and bias work at all four crossings.
 
 With the V/R kd_bias the trim search still ends at code 0 at ss with low passives, 1.62 V and -40 C, so the trim range does not cover that crossing. The tail current there is 1.58 uA a weight, the highest of the four, because the low resistors raise the V/R current while the units' Gm also rises with the low degeneration.
+
+On the third cut the table codes are 8, 11 and 3, and the crossings search 22, 5, 0 and 21. At ss with low passives the chain delays 22.75 ns at code 0 (bench trim at that crossing), so it lacks about three codes of range below code 0. Sizing the sections at code 12 instead of 8 would move every code up by about four and cover this crossing, at about 11 % more current in every unit at tt, where the power row already misses. We kept the lower current, and the crossing stays in signoff/pending.

@@ -1,6 +1,6 @@
 # kohdelay datasheet
 
-Kohdelay delays a differential baseband signal by 25 ns with flat group delay and equal phase delay from 20 to 30 MHz. It sits in each baseband channel of a phased-array receiver. The cell is a cascade of three second-order gm-C allpass sections between an NMOS input follower and a PMOS output follower. The sections are fitted together as a bandpass delay, so each one peaks above the band and their delays add up to a flat 25 ns inside it. A constant-gm bias feeds every transconductor unit, and a 5-bit trim switches current slices in all of them at once, which moves every integrator together without changing the unit's overdrive or linearity. Each node of a section has its own common-mode loop, in which the node itself is the dominant pole.
+Kohdelay delays a differential baseband signal by 25 ns with flat group delay and equal phase delay from 20 to 30 MHz. It sits in each baseband channel of a phased-array receiver. The cell is a cascade of three second-order gm-C allpass sections between an NMOS input follower and a PMOS output follower. The sections are fitted together as a bandpass delay, so each one peaks above the band and their delays add up to a flat 25 ns inside it. A V/R tail reference feeds every transconductor unit, so each unit's tail current times its degeneration holds at every corner, and a 5-bit trim switches current slices in all of them at once, which moves every integrator together without changing the unit's overdrive or linearity. Each node of a section has its own common-mode loop, in which the node itself is the dominant pole.
 
 ```
  inp/inn -> kd_sf_in -> kd_allpass1 -> kd_allpass2 -> kd_allpass3 -> kd_sf_out -> outp/outn
@@ -34,19 +34,19 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capa
 
 ## Trim
 
-Every unit carries a Gm proportional to 30 + code, so one code step moves every integrator by about 2 % near typical. The code is chosen once per die, for example from a delay measurement. The code at each corner was searched by bench trim on the chain with section 1 extracted. The search takes the code whose band-mean group delay from 20 to 30 MHz lies closest to 25.0 ns, ties going to the lower code. The committed table, which every testbench reads, is:
+Every unit carries a Gm proportional to 30 + code, so one code step moves every integrator by about 2 % near typical. The code is chosen once per die, for example from a delay measurement. The code at each corner was searched by bench trim on the chain with the third-cut unit and sections, on the schematic. The search takes the code whose band-mean group delay from 20 to 30 MHz lies closest to 25.0 ns, ties going to the lower code. The committed table, which every testbench reads, is:
 
-| Corner | Code | Band-mean group delay |
+| Corner | Code | Group delay, 20 to 30 MHz |
 |---|---|---|
-| tt | 11 | 25.11 ns |
-| ss_cold | 9 | 25.22 ns |
-| ff_hot | 13 | 25.19 ns |
+| tt | 8 | 24.90 to 24.98 ns |
+| ss_cold | 11 | 24.88 to 24.98 ns |
+| ff_hot | 3 | 25.17 to 25.32 ns |
 
-The codes come from bench trim with kd_bias's V/R tail reference, and the band-mean delays from bench ac at those codes (extracted section 1). With the earlier constant-gm reference the codes were 12, 17 and 7. The trim does not reach ss with low resistors and capacitors (see Known limits).
+The delays are from bench ac at those codes (schematic chain). ff_hot sits three codes above the end of the range, and the trim range at the crossings is listed under Known limits.
 
 ## Performance
 
-The table and plots in this section are from the chain with the constant-gm kd_bias at codes 12, 17 and 7 and were not made again with the V/R tail reference. README.md gives every row with the V/R reference at codes 11, 9 and 13, from one run of each bench at each corner.
+The table and plots in this section are from the second cut (its unit and sections, the constant-gm kd_bias, section 1 extracted, codes 12, 17 and 7) and were not made again. README.md gives every row of the present chain (third-cut unit and sections on the schematic, codes 8, 11 and 3), from one run of each bench at each corner.
 
 Each figure names its source: extracted (section 1 from its drawn layout, the other blocks from their schematics), model (the Verilog-A chain) or schematic. The extracted and model figures come from `signoff run signoff/kohdelay.toml` in `bash .ci/run` on a fresh clone, at the codes of the trim table. A row marked not met stands in the pending list with its figure.
 
@@ -107,7 +107,7 @@ The model carries the long spectra and the array statistics, recorded in "Model 
 
 ![kd_allpass1](kd_allpass1_layout.png)
 
-kd_allpass1 is drawn by layout/kd_allpass1.tcl in Magic from its schematic netlists. It holds 18 kd_ota units, three kd_cmfb and interleaved MIM arrays with dummies, in 0.886 mm2. It has no DRC error in the kit's KLayout deck or in Magic, and it matches its schematic (1870 devices, signoff/kd_allpass1.toml). The section's delay at 25 MHz, between its input followers and section 2, is:
+The drawing below is the second cut's kd_allpass1, drawn by layout/kd_allpass1.tcl in Magic from its schematic netlists. That script cannot draw the third-cut unit, so the present section is not drawn yet and the chain runs on its schematic. The drawing holds 18 kd_ota units, three kd_cmfb and interleaved MIM arrays with dummies, in 0.886 mm2. It has no DRC error in the kit's KLayout deck or in Magic, and it matches its schematic (1870 devices, signoff/kd_allpass1.toml). The section's delay at 25 MHz, between its input followers and section 2, is:
 
 | Corner | Extracted, codes 12, 17, 7 | Schematic, codes 7, 13, 3 |
 |---|---|---|
@@ -115,8 +115,8 @@ kd_allpass1 is drawn by layout/kd_allpass1.tcl in Magic from its schematic netli
 | ss_cold | 4.67 ns | 2.66 ns |
 | ff_hot | 4.68 ns | 2.79 ns |
 
-The section_delay row (2.58 to 2.88 ns) is not met. The section's nodes are set by unit capacitance, so the drawn wiring of about ten times the schematic's estimate slows it whatever its unit count. The chain is trimmed with the extracted section in place, which costs about 7 % more current in every unit.
+For the second cut the section_delay row was not met. The section's nodes are set by unit capacitance, so the drawn wiring of about ten times the schematic's estimate slows it whatever its unit count. The third-cut section 1 delays 3.23, 3.24 and 3.30 ns on its schematic at codes 8, 11 and 3, and its row now reads 3.13 to 3.39 ns.
 
 ## Known limits
 
-Gain at ff_hot, HD3 at ff_hot, noise and power miss their limits. Noise and power wait for the third cut's unit and sections, which are built and measured but have no sizing that keeps two thirds MIM on every node a and b (design notes). At ss with low resistors and capacitors, 1.62 V and -40 C the trim search ends at code 0 (make crossings, schematic), so the trim range does not cover that crossing. Every such item stands in the pending list with its figure, and the design notes explain where each comes from.
+Gain at ff_hot, noise and power miss their limits on the third cut (README.md has the figures). The gain spread comes from the unit's output conductance, which still moves by about 1.8 % of Gm from ss_cold to ff_hot, and the noise and power from the unit count that the MIM and swing rules leave. The sections are fitted over 20 to 30 MHz only, so the stretch band to 40 MHz is not held. At ss with low resistors and capacitors, 1.62 V and -40 C the trim search ends at code 0 with 22.75 ns (crossings, schematic), so the trim range does not cover that crossing. kd_allpass1 is not drawn for the third cut. Every such item stands in the pending list with its figure, and the design notes explain where each comes from.

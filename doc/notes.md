@@ -287,3 +287,43 @@ In every fit the lowest section (25 to 32 MHz, Q near 0.6) sits on the ceiling, 
 The summing-node form now comes close. At 2.5e8 only node b of the broad section misses, at 0.65, and a wider search (three sizings a budget, up to 30 units a section) gives 0.652 on 70 units and 14.5 mW. At 3.5e8 the best summing trial had node b shares of 0.22, 0.09 and 0.09. The fed form does not move with the ceiling: node b of its first two sections holds 808 and 939 fF (3.0e8) or 1387 and 1095 fF (2.5e8) more than it wants before any MIM to vss, because it also holds the next section's Cx, as in the third cut. Its noise is 74 to 81 nV/rtHz at tt behind a gain stage of 7.
 
 **Choice.** Neither form passes, so spice/ stays the second cut's summing-node chain and no bench was run on a new sizing. The bounded fit helps the summing-node form only, and only at a fit error (1.45 %) that takes most of the mismatch share of the delay budget. The summing trial at 2.5e8 also misses power (12.75 mW against 9), the noise target (63.1 nV/rtHz at ff_hot against 36), the swing limit at ff_hot (1.88 against 1.7), the gain window at every corner (-2.52 to +2.28 dB) and the ripple (0.71 to 1.13 dB in the model before its 0.5 dB bias). Passing the rule on this unit needs less capacitance on the broad section's node b than its readers and writers bring now, for example a unit with less cin + cout per Gm or fewer units there.
+
+## Third cut in the chain
+
+The chain now runs the third-cut kd_ota and kd_cmfb with summing-node sections sized under the MIM rule on the fit with wr/Q at most 2.5e8 rad/s (49.45 MHz at Q 3.37 twice, 25.56 MHz at Q 0.64; `make sections`). Every node a and b holds at least 0.71 of its capacitance in MIM (`make fit`: 0.71, 0.88, 0.78, 0.82, 0.86 and 0.71 for 1a to 3b). kd_allpass1 runs from its schematic, because the present drawing script cannot draw the new unit (see below).
+
+| Section | fr, Q | Gab | Gba | Gq | Gin | Gd | Ge | GL | Units | K |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 49.45 MHz, 3.37 | 3 | 3 | 1 | 2 | 1 | 1 | 1 | 12 | 1 |
+| 2 | 49.45 MHz, 3.37 | 4 | 2 | 1 | 3 | 3 | 2 | 4 | 19 | 0.75 |
+| 3 | 25.56 MHz, 0.64 | 3 | 1 | 3 | 5 | 3 | 5 | 4 | 24 | 0.75 |
+
+**The screen dropped every sizing that kept the MIM rule.** The synthesis screened each section's unit sets, kept the quietest set for each K and unit count, and judged the MIM share only when it ranked the few chains built from them. The quietest sets are the ones with the most units on node b, so the sets that kept two thirds MIM were gone before the ranking saw them, and the rule read as infeasible. The screen now drops any set under 0.68 on node a or b first (a little above two thirds, because the capacitor fit of the whole chain moves each node by a few percent). With the same unit and the same bounded fit, sizings from 40 to 60 units then pass the rule. The unbounded hand fit still has none (section 2's node b at Q 0.52), so `make fit` runs on the bounded fit.
+
+**The in-situ gout shift belongs to the second cut's unit.** On the first sizing's sections at code 14 (bench section_alone), the model with the second cut's in-situ corrections put section 3's gain 0.45 dB above the bench at tt, and the chain sizing that followed read 0.9 dB low at tt (bench ac). The shift was fitted to the second cut's unit taken on bench ota's fixed tail, while the new unit file was taken under kd_bias. Without the shift for such a file the model is within 0.18 dB of the bench in gain, within 2.6 % in group delay and within 1 % in noise at every corner:
+
+| Corner | Section | Gain 20 / 25 / 30 MHz, model less bench (dB) | Group delay at 25 MHz | Own noise |
+|---|---|---|---|---|
+| tt | 1 | +0.05 / +0.05 / +0.05 | +0.5 % | 0.0 % |
+| tt | 2 | +0.04 / +0.04 / +0.05 | +0.1 % | 0.0 % |
+| tt | 3 | +0.14 / +0.16 / +0.18 | +0.1 % | -0.6 % |
+| ff_hot | 1 | +0.05 / +0.05 / +0.04 | +1.7 % | 0.0 % |
+| ff_hot | 2 | +0.04 / +0.04 / +0.03 | +0.9 % | 0.0 % |
+| ff_hot | 3 | +0.14 / +0.14 / +0.13 | +0.3 % | -0.8 % |
+| ss_cold | 1 | -0.02 / -0.01 / +0.00 | -2.6 % | -0.1 % |
+| ss_cold | 2 | -0.01 / -0.00 / +0.01 | -2.2 % | -0.2 % |
+| ss_cold | 3 | -0.02 / +0.04 / +0.11 | -0.4 % | +0.2 % |
+
+At ss_cold the post of the bench first failed: it found each section's gm scale as the root of the mean delay error, and section 3's band delay is not monotonic in gm near its own 25.6 MHz, so the root had no bracket. The scale is now the least-squares fit to the bench's delay (0.986 to 0.993 at ss_cold, 1.001 to 1.011 at tt and ff_hot).
+
+The unit file now also carries its own bench ota rows against the code, and the model scales the unit by them instead of the second cut's table.
+
+**The first sizing on the new unit broke the swing limit.** With the old calibration the ranking picked 60 units (sections of 17, 19 and 24). On transistors it gave 46.7 nV/rtHz at tt (bench noise, codes 7, 10 and 3), 12.35 mW, -38.6 dBc at tt and gain from -1.50 to -0.75 dB at tt and -3.42 to -2.78 dB at ff_hot (bench ac). The recalibrated model reads the same gains within 0.2 dB, and it shows that this sizing drives section 3's node a to 1.88 times the output at ff_hot, over the 1.7 of the plan. The ranking now takes the 55-unit sizing above, which keeps both rules at 11.74 mW and 57.9 nV/rtHz at tt. Its HD3 is -47.9 dBc at tt, so the swing limit paid for itself.
+
+**Gain spread from tt to ff_hot is still about 2.3 dB.** With codes 8, 11 and 3 the chain's gain is -1.42 to -0.64 dB at tt, -0.41 to +0.36 dB at ss_cold and -3.29 to -2.69 dB at ff_hot (bench ac). The unit's output conductance moves from -1.1 % of Gm a side at ss_cold to +0.7 % at ff_hot (bench ota at code 14), and sections 1 and 2 at Q 3.37 amplify a node loss into gain. No ratio of units takes that out, so insertion_gain stays open at ff_hot.
+
+**The stretch band is given up.** The fit is made over 20 to 30 MHz, so the group delay from 20 to 40 MHz reaches 33.9 ns at 40 MHz (bench ac, tt), against 27.9 ns on the second cut. A fit over 20 to 40 MHz at the same ceiling has 4 % of error in band.
+
+**The present drawing script cannot draw the new unit.** It draws every pfet in its own n-well tied to its source, while the new unit's inputs share one n-well on vdd. `make layout` stops with "drawn in its own well, body must be the source". kd_allpass1 therefore lost its layout key in the chain's configuration, and its DRC, LVS, extraction, section_delay and layout fault stand in the pending list until the section is redrawn. The section_delay window follows the new schematic: 3.23, 3.24 and 3.30 ns at codes 8, 11 and 3 (bench section_delay of kd_allpass1 on its schematic), widened by 3 % to 3.13 to 3.39 ns.
+
+**Where the noise goes now.** Bench noise_breakdown (`make noise-breakdown`, codes 8 and 3) splits the 57.9 nV/rtHz at tt into section 1's output node 31 %, section 3's node b 21 %, node a 16 % and output 8 %, section 2's output 11 %, and the rest under 6 % each. At ff_hot (78.2 nV/rtHz) the shares are 27, 23, 17, 10 and 11 %. Section 1's summing node is written by one unit each of Gd, Ge and GL, so it costs (Gd + Ge + GL)/Gd^2 = 3 unit-equivalents. The 60-unit sizing had 3, 2 and 3 units there (0.89 unit-equivalents), which is most of its lower noise, and it is the first place to spend units once the swing of section 3's node a allows it.
