@@ -58,7 +58,7 @@ Every row runs on the chain with every block from its schematic (junction areas 
 | Model against transistors, group delay at 25 MHz | within 3 % | 0.023 % | 0.047 % | 0.015 % | model |
 | Model group delay, 20 to 30 MHz (project row) | 23.75 to 26.25 ns | 24.91 to 24.99 ns | 24.89 to 24.99 ns | 25.18 to 25.33 ns | model_delay |
 
-The CMFB loop of one kd_cmfb on its own unit loads (bench cmfb_loop, project row cmfb_loop_margin) has at least 90.9, 103.1 and 88.4 deg at tt, ss_cold and ff_hot on codes 0, 14 and 31. MISMATCH The stretch rows are printed and gate nothing: HD3 meets -45 dBc at every corner, while the group delay from 20 to 40 MHz reaches 33.9 ns at tt, because the sections are fitted over 20 to 30 MHz only.
+The CMFB loop of one kd_cmfb on its own unit loads (bench cmfb_loop, project row cmfb_loop_margin) has at least 90.9, 103.1 and 88.4 deg at tt, ss_cold and ff_hot on codes 0, 14 and 31. With mismatch, 100 fixed-seed samples at ss_cold with code 11 all kept the group delay within the window, with band-mean delays from 24.72 to 25.09 ns and a sigma of 0.076 ns (bench mismatch; limits 95 % and 0.25 ns). The stretch rows are printed and gate nothing: HD3 meets -45 dBc at every corner, while the group delay from 20 to 40 MHz reaches 33.9 ns at tt, because the sections are fitted over 20 to 30 MHz only.
 
 Every node a and b of the sections holds at least 0.71 of its capacitance in MIM (`make fit`). kd_allpass1 is not drawn for the third cut yet. Its schematic delays 3.23 to 3.30 ns at 25 MHz (bench section_delay of signoff/kd_allpass1.toml, on the schematic).
 

@@ -298,7 +298,7 @@ The chain now runs the third-cut kd_ota and kd_cmfb with summing-node sections s
 | 2 | 49.45 MHz, 3.37 | 4 | 2 | 1 | 3 | 3 | 2 | 4 | 19 | 0.75 |
 | 3 | 25.56 MHz, 0.64 | 3 | 1 | 3 | 5 | 3 | 5 | 4 | 24 | 0.75 |
 
-**The screen dropped every sizing that kept the MIM rule.** The synthesis screened each section's unit sets, kept the quietest set for each K and unit count, and judged the MIM share only when it ranked the few chains built from them. The quietest sets are the ones with the most units on node b, so the sets that kept two thirds MIM were gone before the ranking saw them, and the rule read as infeasible. The screen now drops any set under 0.68 on node a or b first (a little above two thirds, because the capacitor fit of the whole chain moves each node by a few percent). With the same unit and the same bounded fit, sizings from 40 to 60 units then pass the rule. The unbounded hand fit still has none (section 2's node b at Q 0.52), so `make fit` runs on the bounded fit.
+**The screen dropped every sizing that kept the MIM rule.** The synthesis screened each section's unit sets, kept the quietest set for each K and unit count, and judged the MIM share only when it ranked the few chains built from them. The quietest sets are the ones with the most units on node b, so the sets that kept two thirds MIM were gone before the ranking saw them, and the rule read as infeasible. The screen now drops any set under 0.68 on node a or b first (a little above two thirds, because the capacitor fit of the whole chain moves each node by a few percent). With the same unit and the same bounded fit, several sizings of 45 to 60 units then pass the rule. The unbounded hand fit still has none (section 2's node b at Q 0.52), so `make fit` runs on the bounded fit.
 
 **The in-situ gout shift belongs to the second cut's unit.** On the first sizing's sections at code 14 (bench section_alone), the model with the second cut's in-situ corrections put section 3's gain 0.45 dB above the bench at tt, and the chain sizing that followed read 0.9 dB low at tt (bench ac). The shift was fitted to the second cut's unit taken on bench ota's fixed tail, while the new unit file was taken under kd_bias. Without the shift for such a file the model is within 0.18 dB of the bench in gain, within 2.6 % in group delay and within 1 % in noise at every corner:
 
@@ -327,3 +327,7 @@ The unit file now also carries its own bench ota rows against the code, and the 
 **The present drawing script cannot draw the new unit.** It draws every pfet in its own n-well tied to its source, while the new unit's inputs share one n-well on vdd. `make layout` stops with "drawn in its own well, body must be the source". kd_allpass1 therefore lost its layout key in the chain's configuration, and its DRC, LVS, extraction, section_delay and layout fault stand in the pending list until the section is redrawn. The section_delay window follows the new schematic: 3.23, 3.24 and 3.30 ns at codes 8, 11 and 3 (bench section_delay of kd_allpass1 on its schematic), widened by 3 % to 3.13 to 3.39 ns.
 
 **Where the noise goes now.** Bench noise_breakdown (`make noise-breakdown`, codes 8 and 3) splits the 57.9 nV/rtHz at tt into section 1's output node 31 %, section 3's node b 21 %, node a 16 % and output 8 %, section 2's output 11 %, and the rest under 6 % each. At ff_hot (78.2 nV/rtHz) the shares are 27, 23, 17, 10 and 11 %. Section 1's summing node is written by one unit each of Gd, Ge and GL, so it costs (Gd + Ge + GL)/Gd^2 = 3 unit-equivalents. The 60-unit sizing had 3, 2 and 3 units there (0.89 unit-equivalents), which is most of its lower noise, and it is the first place to spend units once the swing of section 3's node a allows it.
+
+**Burst and group delay agree on the third cut.** The tone burst reads 25.07, 25.03 and 25.58 ns at tt, ss_cold and ff_hot (bench function), against a group delay of 24.88 to 24.98 ns at ss_cold and a phase-delay error of -0.28 to 0.10 % there (bench ac). The 1 ns gap of the second cut at ss_cold came with its 3 % phase-delay error, and it is gone with it. At ff_hot the burst sits 0.3 ns above the group delay, where the phase-delay error is 0.57 to 1.27 %.
+
+**A wider search finds quieter sizings.** `make sections` screens up to 24 units a section and keeps the best chain of each budget. Screening up to 30 units a section and keeping three chains a budget (a run of the same functions outside the make target) finds a 60-unit sizing that keeps both rules at 49.1 and 65.2 nV/rtHz at tt and ff_hot in the model, with -2.81 to -2.01 dB at ff_hot, at 12.76 mW. It puts 3, 2 and 3 units on section 1's summing node. At 70 units the model reaches 37.0 and 49.3 nV/rtHz at 14.55 mW, with section 3's node a at 1.76 times the output. Neither was put on transistors here. Both trade power for noise, and neither reaches 40 nV/rtHz at ff_hot within 10 mW.
