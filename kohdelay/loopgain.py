@@ -410,6 +410,13 @@ def late_ripple(time, common_mode, period=1 / TONE_HZ, window=LATE_WINDOW):
     return max(float(np.ptp(residual)), RIPPLE_FLOOR_V)
 
 
+def by_code(work):
+    """work(code) for every code of CODES, one ngspice run a code side by side to shorten
+    the bench's wall time, in the order of CODES."""
+    with ThreadPoolExecutor(len(CODES)) as pool:
+        return list(pool.map(work, CODES))
+
+
 def kick_run(folder, stem, header, netlist, chain, code, kicked, found):
     """One kick run; the late ripple of every loop's node, in volts, by loop key."""
     result = f"{stem}.txt"
@@ -440,11 +447,8 @@ def run_kick(args):
                   f"there, {ripple[worst] * 1e3:.4f} mV worst ({worst})", file=sys.stderr)
             figures.append(("cm_ripple_mv", ripple[loop.key] * 1e3, 4))
     else:
-        # one ngspice run a code, side by side, to shorten the bench's wall time
-        with ThreadPoolExecutor(len(CODES)) as pool:
-            ripples = list(pool.map(
-                lambda code: kick_run(folder, f"kick_code{code:02d}", header, netlist, chain,
-                                      code, found, found), CODES))
+        ripples = by_code(lambda code: kick_run(folder, f"kick_code{code:02d}", header,
+                                                 netlist, chain, code, found, found))
         for code, ripple in zip(CODES, ripples):
             for loop in found:
                 print(f"code {code:2d} {loop}: {ripple[loop.key] * 1e3:.4f} mV",
@@ -464,9 +468,7 @@ def run_bench(args):
     cells, copies = probe_copies(folder, netlist, found)
     chain = runner.chain(runner.subcircuits(cells.read_text()), copies, ROOT)
 
-    with ThreadPoolExecutor(len(CODES)) as pool:
-        points = list(pool.map(
-            lambda code: simulate(folder, corner, code, header, cells, chain, found), CODES))
+    points = by_code(lambda code: simulate(folder, corner, code, header, cells, chain, found))
 
     figures = []
     for code, (core, nodes) in zip(CODES, points):

@@ -105,8 +105,8 @@ IN_SITU = {
 
 # The second cut's unit at other codes, for unit files without a code table of their own:
 # bench ota with its code changed, per corner, gm_us, current_ua, cin_ff, cout_ff, per-side
-# gout_pct and noise_factor. The model scales the file's code by these ratios. At ss_cold the loads leave saturation
-# towards code 31, so cout and gout rise steeply there.
+# gout_pct and noise_factor. The model scales the file's code by these ratios. At ss_cold
+# the loads leave saturation towards code 31, so cout and gout rise steeply there.
 CODE_TABLE = {
     "tt": {
         0: (85.742, 74.214, 119.14, 57.018, -3.4378, 2.6741),
