@@ -97,15 +97,16 @@ kick-nodes: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists model
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
-		signoff run $$config || exit 1; \
-	done
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# pytest runs beside the sign-off runs, which leave cores idle at their start and end
+signoff: $(SIGNOFF_CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: netlists model
+	signoff run signoff/$*.toml
+
+# pytest and the sign-off runs side by side, each one's output printed whole when it ends
 check:
-	@$(MAKE) --no-print-directory -j2 test signoff
+	@$(MAKE) --no-print-directory --output-sync=target -j$(words test $(SIGNOFF_CONFIGS)) test signoff
 
 clean:
 	rm -rf build

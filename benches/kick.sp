@@ -7,7 +7,7 @@
 vsourcep srcp 0 dc 1.05 sin(1.05 0.05 20meg)
 vsourcen srcn 0 dc 1.05 sin(1.05 -0.05 20meg)
 
-* 2 uA into both sides of a node for 20 ns at 1 us, 1 ns edges
+* 2 uA into both sides of a node for 20 ns at 0.5 us, 1 ns edges
 .param kick = 2u
 @kicks
 
@@ -16,7 +16,7 @@ set num_threads=1
 @saves
 * The step stays at 0.2 ns at most. At 2 ns the integration damped a 110 MHz limit
 * cycle of 19 mVpp down to 0.4 mVpp, so a ringing loop passed.
-tran 0.1n 2u 0 0.2n
+tran 0.1n 1.5u 0 0.2n
 @vectors
 .endc
 .end

@@ -351,10 +351,10 @@ def simulate(folder, corner, code, header, netlist, chain, found):
 # kick
 
 KICK_DECK = ROOT / "benches" / "kick.sp"
-KICK_LINE = "i{name} 0 {net} pulse(0 {{kick}} 1u 1n 1n 19n 10u)"
+KICK_LINE = "i{name} 0 {net} pulse(0 {{kick}} 0.5u 1n 1n 19n 10u)"
 TONE_HZ = 20e6
 # the last 0.5 us of the run, ten tone periods from 0.5 us after the kick
-LATE_WINDOW = (1.5e-6, 2.0e-6)
+LATE_WINDOW = (1.0e-6, 1.5e-6)
 POINTS_A_PERIOD = 250
 # a settled node reads its ripple as 1 uV, the voltage tolerance below which ngspice
 # resolves nothing, so that no figure reads exactly 0

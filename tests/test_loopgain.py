@@ -436,23 +436,23 @@ PERIOD = 50e-9
 
 
 def kick_trace(ring_v=0.0, ring_hz=110e6, decay_s=1e-6, drift_v=0.0, step=0.2e-9):
-    """A CM trace with the tone's steady 40 MHz ripple, and ringing or drift from 1 us."""
-    time = np.arange(0, 2e-6 + step / 2, step)
+    """A CM trace with the tone's steady 40 MHz ripple, and ringing or drift from 0.5 us."""
+    time = np.arange(0, 1.5e-6 + step / 2, step)
     forced = 1.5e-3 * np.sin(2 * np.pi * 40e6 * time + 0.3) + 0.2e-3 * np.cos(2 * np.pi * 80e6 * time)
-    after = np.clip(time - 1e-6, 0, None)
-    kicked = np.where(time > 1e-6, np.exp(-after / decay_s), 0)
+    after = np.clip(time - 0.5e-6, 0, None)
+    kicked = np.where(time > 0.5e-6, np.exp(-after / decay_s), 0)
     ring = ring_v * kicked * np.sin(2 * np.pi * ring_hz * after)
     return time, 0.57 + forced + ring + drift_v * kicked
 
 
 def test_steady_tone_ripple_is_not_counted():
     time, trace = kick_trace()
-    assert np.ptp(trace[time > 1.5e-6]) > 3e-3
+    assert np.ptp(trace[time > 1.0e-6]) > 3e-3
     assert loopgain.late_ripple(time, trace) == loopgain.RIPPLE_FLOOR_V
 
 
 def test_a_ringing_node_reads_its_ringing():
-    # 40 mV of ringing at 110 MHz decaying over 1 us is 2 x 24.3 mV at 1.5 us
+    # 40 mV of ringing at 110 MHz decaying over 1 us is 2 x 24.3 mV 0.5 us after the kick
     time, trace = kick_trace(ring_v=40e-3)
     ripple = loopgain.late_ripple(time, trace)
     assert 1e-3 < ripple
@@ -460,7 +460,7 @@ def test_a_ringing_node_reads_its_ringing():
 
 
 def test_a_drifting_node_reads_its_drift():
-    # 10 mV settling with 1 us: 6.07 mV at 1.5 us, 3.68 mV at 2 us, less the period mean
+    # 10 mV settling with 1 us: 6.07 mV 0.5 us after the kick, 3.68 mV 1 us after, less the period mean
     time, trace = kick_trace(drift_v=10e-3)
     ripple = loopgain.late_ripple(time, trace)
     assert ripple == pytest.approx(10e-3 * (math.exp(-0.5) - math.exp(-1)), rel=0.1)
@@ -477,7 +477,7 @@ def test_twice_the_ringing_reads_twice():
 def test_late_ripple_refuses_bad_traces(damage):
     time, trace = kick_trace()
     if damage == "short":
-        time, trace = time[time < 1.8e-6], trace[time < 1.8e-6]
+        time, trace = time[time < 1.3e-6], trace[time < 1.3e-6]
     elif damage == "nan":
         trace[-3] = np.nan
     elif damage == "backwards":

@@ -94,7 +94,7 @@ This is the test command, which CI runs:
 
     make check
 
-`make check` runs the pytest suite and, beside it, compiles the Verilog-A model and runs `signoff run` on each configuration in signoff/. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, OpenVAF, xschem, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
+`make check` compiles the Verilog-A model and runs the pytest suite and `signoff run` on each configuration in signoff/ side by side, and prints each one's output whole when it ends. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, OpenVAF, xschem, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
 Other targets: `make fit` (synthesis and sizing), `make trim` (trim search at every corner, writes trim/codes.spice), `make blocks` (block benches), `make layout` and `make extract` (the second cut's drawing of kd_allpass1 and its extraction, which cannot draw the third-cut unit), `make noise-breakdown` (input-referred noise by block and section node at tt and ff_hot), `make kick-nodes` (a common-mode kick into one node at a time), `make bias-mismatch` (100 ss_cold samples with mismatch in kd_bias alone), `make plots` (the datasheet plots), `make model-spectra` and `make model-array` (the model studies) and `make crossings` (block benches where the ranges cross, recorded in doc/crossings.md).
 

@@ -191,6 +191,8 @@ The kick and cmfb benches now find their nodes in the section netlists. Every kd
 
 **A floating MIM tied to vss hides in the group delay.** On a trial chain of the capacitively fed form (tt, code 31, where it delays 25.1 to 27.6 ns), section 2's floating MIM tied to vss brings the band delay to 24.6 to 25.3 ns, which the group_delay row would pass. Bench section_shape reads each section's gain at 300 MHz against its gain at 1 MHz, which an allpass keeps equal. It gives -4.5, -5.9 and -6.1 dB for the three trial sections and -13.2 dB for section 2 with the fault. The summing-node sections read -11.6 to -17.8 dB because of their summing-node poles, so the row (at least -10 dB) and its fault can only come in with the new sections.
 
+**The kick now comes at 0.5 us.** The bench ran 1 us of the tone before the kick, while the tone's own start settles within a few hundred nanoseconds (the slowest section pole, 49.45 MHz at Q 3.37, decays with a time constant of about 22 ns). The kick now comes at 0.5 us and the run ends at 1.5 us, so the late window keeps its place 0.5 to 1 us after the kick and the run is a quarter shorter. At tt both codes read 0.0011 to 0.3116 mV over the 18 node readings against 0.0010 to 0.3109 mV with the kick at 1 us, each node within 0.0009 mV of its old figure (bench kick, schematic chain). The pytest tank case moved with it.
+
 On the trial chain of the capacitively fed form every node settles under the tone, at 0.017 to 0.36 mV at code 0 and 0.010 to 0.51 mV at code 31 (bench kick, tt, section 1 node a the worst at code 31).
 
 The model reads the form of each block from its netlist. On the trial chain at tt and code 12 the model gives 37.09 ns at 25 MHz against 37.16 ns from the transistors (0.20 %, bench model).
