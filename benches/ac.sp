@@ -6,6 +6,9 @@
 vsourcep srcp 0 dc 1.05 ac 0.5
 vsourcen srcn 0 dc 1.05 ac 0.5 180
 
+* KLU takes half the time of Sparse on the chain; the noise decks keep Sparse
+.option klu
+
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)

@@ -11,6 +11,9 @@ vsourcen srcn 0 dc 1.05 sin(1.05 -0.05 20meg)
 .param kick = 2u
 @kicks
 
+* KLU takes half the time of Sparse on the chain; the noise decks keep Sparse
+.option klu
+
 .control
 set num_threads=1
 @saves

@@ -5,6 +5,9 @@
 vsourcep srcp 0 1.05
 vsourcen srcn 0 1.05
 
+* KLU takes half the time of Sparse on the chain; the noise decks keep Sparse
+.option klu
+
 .control
 set num_threads=1
 save i(vsupply) v(vdd)

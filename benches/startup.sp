@@ -38,6 +38,9 @@ xsense sense xdut.tl0 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=32 nf=16 ad=4.64 as=
 vsense sense sense_level 0
 esense sense_level 0 xdut.tl0 0 1
 
+* KLU takes half the time of Sparse on the chain; the noise decks keep Sparse
+.option klu
+
 .control
 set num_threads=1
 save i(vsense) v(xdut.vcm_core) v(xdut.tl0)

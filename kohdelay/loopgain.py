@@ -270,6 +270,7 @@ DECK = """* kohdelay common-mode loop gain at {corner}, code {code}
 {chain}
 vsourcep srcp 0 1.05
 vsourcen srcn 0 1.05
+.option klu
 
 .control
 set num_threads=1

@@ -22,6 +22,7 @@ DECK = """* kohdelay trim search at {corner}, code {code}
 
 vsourcep srcp 0 dc 1.05 ac 0.5
 vsourcen srcn 0 dc 1.05 ac 0.5 180
+.option klu
 
 .control
 set num_threads=1
