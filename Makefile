@@ -84,7 +84,7 @@ crossings: netlists
 		echo "$$bench $$corner (exit $$?): $$(head -n 1 build/crossings/$$bench.$$corner.log)"; \
 	done; done
 
-# one CMFB node kicked at a time at tt, one run each of about 10 minutes, outside CI
+# one CMFB node kicked at a time at tt, three such runs side by side, outside CI
 KICK_CORNER ?= tt
 kick-nodes: netlists
 	@mkdir -p build/kick_nodes

@@ -357,6 +357,8 @@ TONE_HZ = 20e6
 # the last 0.5 us of the run, ten tone periods from 0.5 us after the kick
 LATE_WINDOW = (1.0e-6, 1.5e-6)
 POINTS_A_PERIOD = 250
+# nodes kicked side by side by kick --each, which keeps nine runs within the bench's time-out
+EACH_AT_ONCE = 3
 # a settled node reads its ripple as 1 uV, the voltage tolerance below which ngspice
 # resolves nothing, so that no figure reads exactly 0
 RIPPLE_FLOOR_V = 1e-6
@@ -440,9 +442,11 @@ def run_kick(args):
     figures = []
     if args.each:
         code = trim.read_table()[corner]
-        for loop in found:
-            ripple = kick_run(folder, f"kick_{loop.key}", header, netlist, chain, code,
-                              [loop], found)
+        with ThreadPoolExecutor(EACH_AT_ONCE) as pool:
+            ripples = list(pool.map(
+                lambda loop: kick_run(folder, f"kick_{loop.key}", header, netlist, chain,
+                                      code, [loop], found), found))
+        for loop, ripple in zip(found, ripples):
             worst = max(ripple, key=ripple.get)
             print(f"kick into {loop} alone at code {code}: {ripple[loop.key] * 1e3:.4f} mV "
                   f"there, {ripple[worst] * 1e3:.4f} mV worst ({worst})", file=sys.stderr)
