@@ -193,7 +193,7 @@ The kick and cmfb benches now find their nodes in the section netlists. Every kd
 
 **The kick now comes at 0.5 us.** The bench ran 1 us of the tone before the kick, while the tone's own start settles within a few hundred nanoseconds (the slowest section pole, 49.45 MHz at Q 3.37, decays with a time constant of about 22 ns). The kick now comes at 0.5 us and the run ends at 1.5 us, so the late window keeps its place 0.5 to 1 us after the kick and the run is a quarter shorter. At tt both codes read 0.0011 to 0.3116 mV over the 18 node readings against 0.0010 to 0.3109 mV with the kick at 1 us, each node within 0.0009 mV of its old figure (bench kick, schematic chain). The pytest tank case moved with it.
 
-**The chain benches run on KLU.** Every analysis of the chain starts with an operating point that direct Newton iteration does not find, so ngspice steps gmin for about 13 s at tt (670 iterations), and each ac run of the cmfb bench repeats it. With KLU in place of Sparse the operating point takes about 10 s and a transient half the time. The decks of the ac, function, hd3, power, startup, kick, cmfb and trim benches now set KLU, and the noise decks keep Sparse. At tt the figures are the same as on Sparse to the printed digit (ac, function 25.073 ns, hd3 -47.89 dBc, cmfb 88.18 to 96.73 deg, kick 0.0011 to 0.3116 mV, startup 20.415 uA, power 11.741 mW, trim_table 0), and the runs took 204 s (function), 308 s (hd3), 354 s (cmfb) and 300 s (kick, against 451 s on Sparse) beside other work on the machine.
+**The chain benches run on KLU.** Every analysis of the chain starts with an operating point that direct Newton iteration does not find, so ngspice steps gmin for about 13 s at tt (670 iterations), and each ac run of the cmfb bench repeats it. With KLU in place of Sparse the operating point takes about 10 s and a transient half the time. The decks of the ac, function, hd3, power, startup, kick, cmfb and trim benches now set KLU, and the noise decks keep Sparse. At tt the figures are the same as on Sparse to the printed digit (ac, function 25.073 ns, hd3 -47.89 dBc, cmfb 88.18 to 96.73 deg, kick 0.0011 to 0.3116 mV, startup 20.415 uA, power 11.741 mW, trim_table 0), and the runs took 204 s (function), 308 s (hd3), 354 s (cmfb) and 300 s (kick, against 451 s on Sparse) beside other work on the machine. With the kick at 0.5 us as well, `bash .ci/run` on a fresh clone with an empty HOME took 1252 s, against 2877 s before (make check 1236 s, with the kohdelay spec items in 1081 s, its five faults in 154 s and pytest's 280 s beside them), and every row gave the same worst, least and greatest figures as the run before it except the kick, whose worst moved from 0.4482 to 0.4493 mV (ss_cold).
 
 On the trial chain of the capacitively fed form every node settles under the tone, at 0.017 to 0.36 mV at code 0 and 0.010 to 0.51 mV at code 31 (bench kick, tt, section 1 node a the worst at code 31).
 
