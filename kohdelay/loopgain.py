@@ -413,11 +413,11 @@ def late_ripple(time, common_mode, period=1 / TONE_HZ, window=LATE_WINDOW):
     return max(float(np.ptp(residual)), RIPPLE_FLOOR_V)
 
 
-def by_code(work):
-    """work(code) for every code of CODES, one ngspice run a code side by side to shorten
-    the bench's wall time, in the order of CODES."""
-    with ThreadPoolExecutor(len(CODES)) as pool:
-        return list(pool.map(work, CODES))
+def side_by_side(work, items, at_once=None):
+    """work(item) for every item, up to at_once ngspice runs side by side (all of them by
+    default) to shorten the bench's wall time, in the order of items."""
+    with ThreadPoolExecutor(at_once or len(items)) as pool:
+        return list(pool.map(work, items))
 
 
 def kick_run(folder, stem, header, netlist, chain, code, kicked, found):
@@ -442,18 +442,18 @@ def run_kick(args):
     figures = []
     if args.each:
         code = trim.read_table()[corner]
-        with ThreadPoolExecutor(EACH_AT_ONCE) as pool:
-            ripples = list(pool.map(
-                lambda loop: kick_run(folder, f"kick_{loop.key}", header, netlist, chain,
-                                      code, [loop], found), found))
+        ripples = side_by_side(lambda loop: kick_run(folder, f"kick_{loop.key}", header,
+                                                     netlist, chain, code, [loop], found),
+                               found, EACH_AT_ONCE)
         for loop, ripple in zip(found, ripples):
             worst = max(ripple, key=ripple.get)
             print(f"kick into {loop} alone at code {code}: {ripple[loop.key] * 1e3:.4f} mV "
                   f"there, {ripple[worst] * 1e3:.4f} mV worst ({worst})", file=sys.stderr)
             figures.append(("cm_ripple_mv", ripple[loop.key] * 1e3, 4))
     else:
-        ripples = by_code(lambda code: kick_run(folder, f"kick_code{code:02d}", header,
-                                                 netlist, chain, code, found, found))
+        ripples = side_by_side(lambda code: kick_run(folder, f"kick_code{code:02d}", header,
+                                                     netlist, chain, code, found, found),
+                               CODES)
         for code, ripple in zip(CODES, ripples):
             for loop in found:
                 print(f"code {code:2d} {loop}: {ripple[loop.key] * 1e3:.4f} mV",
@@ -473,7 +473,8 @@ def run_bench(args):
     cells, copies = probe_copies(folder, netlist, found)
     chain = runner.chain(runner.subcircuits(cells.read_text()), copies, ROOT)
 
-    points = by_code(lambda code: simulate(folder, corner, code, header, cells, chain, found))
+    points = side_by_side(
+        lambda code: simulate(folder, corner, code, header, cells, chain, found), CODES)
 
     figures = []
     for code, (core, nodes) in zip(CODES, points):
