@@ -181,7 +181,7 @@ Bench noise_breakdown (make noise-breakdown) splits the input-referred noise at 
 
 ## Kick, loop and short benches
 
-The kick and cmfb benches now find their nodes in the section netlists. Every kd_cmfb instance names the pair that it senses and the vcmfb net that it drives, so the same code serves the summing-node sections (nodes a, b and the output), the capacitively fed ones (nodes a and b, with b on the output pins) and the gain stage. On the present chain at tt the cmfb bench gives 82.6 to 100.9 deg over the nine loops at codes 0 and 31, as before, and on a trial chain of the capacitively fed form with its gain stage 83.0 to 97.4 deg over seven loops. `make kick-nodes` kicks one node at a time at the table code, three runs side by side. On the third-cut schematic chain at tt and code 8 every node settles after its own kick: 0.0010 to 0.0036 mV on the nodes of sections 1 and 2, 0.0073 and 0.0051 mV on section 3's nodes b and o, and 0.0747 mV on section 3's node a. With another node kicked, node 3a reads 0.011 to 0.012 mV and is the worst node of every run, so that much is its own ripple under the tone. The nine runs took 17 minutes.
+The kick and cmfb benches now find their nodes in the section netlists. Every kd_cmfb instance names the pair that it senses and the vcmfb net that it drives, so the same code serves the summing-node sections (nodes a, b and the output), the capacitively fed ones (nodes a and b, with b on the output pins) and the gain stage. On the present chain at tt the cmfb bench gives 82.6 to 100.9 deg over the nine loops at codes 0 and 31, as before, and on a trial chain of the capacitively fed form with its gain stage 83.0 to 97.4 deg over seven loops. `make kick-nodes` kicks one node at a time at the table code, three runs side by side. On the third-cut schematic chain at tt and code 8 every node settles after its own kick: 0.0010 to 0.0036 mV on the nodes of sections 1 and 2, 0.0073 and 0.0051 mV on section 3's nodes b and o, and 0.0747 mV on section 3's node a. With another node kicked, node 3a reads 0.011 to 0.012 mV and is the worst node of every run, so that much is its own ripple under the tone. The nine runs took 17 minutes. Run one after another, they had stopped at the bench's 30-minute time-out after five nodes, so kick --each now runs three nodes side by side.
 
 **The tone leaves a steady CM ripple of several millivolts.** With a 200 mVppd, 20 MHz tone at the input, every node carries a common-mode ripple at 40 MHz from the even-order products of the units, 0.4 to 3.9 mVpp before and after the kick alike (bench kick, tt, code 0). Peak-to-peak alone would fail every node for a response that is not a settling fault. The bench therefore takes off the mean of the ten tone periods in the late window before it reads the peak-to-peak, which leaves 0.014 to 0.043 mV on the same run. A ringing node still reads its ringing: a 110 MHz tank kicked as the bench kicks it reads over 1 mV in pytest, and a 40 MHz ripple of 2.5 mVpp on a node that settles reads under 10 uV. An oscillation locked to a harmonic of the tone would be taken for the tone.
 
