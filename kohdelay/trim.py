@@ -75,19 +75,22 @@ def search(evaluate, low=LOWEST, high=HIGHEST, target=TARGET_NS):
     return best, dict(sorted(delays.items()))
 
 
+def result(code):
+    return f"trim_code{code:02d}.txt"
+
+
 def simulator(folder, corner, header, netlist):
     chain = folder / "chain.spice"
     chain.write_text(runner.chain(runner.subcircuits(Path(netlist).read_text()), root=ROOT))
 
     def evaluate(code):
         stem = f"trim_code{code:02d}"
-        result = f"{stem}.txt"
-        (folder / result).unlink(missing_ok=True)
+        (folder / result(code)).unlink(missing_ok=True)
         (folder / f"{stem}.sp").write_text(DECK.format(
             corner=corner, code=code, header=header, netlist=netlist, chain=chain,
-            result=result))
+            result=result(code)))
         runner.ngspice(folder, stem, f"code {code}: ")
-        delay = acdelay.band_mean_gd(folder / result)
+        delay = acdelay.band_mean_gd(folder / result(code))
         print(f"code {code:2d}: band-mean group delay {delay:.4f} ns", file=sys.stderr)
         return delay
 
@@ -133,13 +136,18 @@ def read_table(path=TABLE):
 
 def run_search(args):
     corner = environment("SIGNOFF_CORNER")
-    if corner not in CORNERS and not args.code_only:
+    if corner not in CORNERS and not args.crossing:
         raise MeasureError(f"unknown corner {corner}")
     folder, header, netlist = runner.bench(ROOT)
     code, _ = search(simulator(folder, corner, header, netlist))
-    cli.emit([("code", code, 0)])
-    if args.code_only:
+
+    # away from the table, the group delay that the found code gives across the band
+    if args.crossing:
+        sweep = acdelay.Sweep(folder / result(code))
+        band = sweep.gd_ns[sweep.index(acdelay.BAND_MHZ)]
+        cli.emit([("code", code, 0)] + [("gd_ns", value, 4) for value in band])
         return
+    cli.emit([("code", code, 0)])
     table = read_table(args.table)
     cli.emit([("table_error_lsb", code - table[corner], 0)])
 
@@ -191,8 +199,9 @@ def main(argv):
                                      parser_class=cli.Parser)
     searching = commands.add_parser("search", help="search this corner's code (signoff bench)")
     searching.add_argument("--table", default=str(TABLE))
-    searching.add_argument("--code-only", action="store_true",
-                           help="a corner outside the table, such as a crossing: print the code alone")
+    searching.add_argument("--crossing", action="store_true",
+                           help="a corner or temperature outside the table: print the code and "
+                                "the group delay at it, and no table error")
     searching.set_defaults(action=run_search)
     judging = commands.add_parser("table", help="the table code against its neighbours "
                                   "(signoff bench)")

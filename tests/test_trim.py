@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import ngspice
+from conftest import figures, ngspice
 from kohdelay import runner, trim
 from kohdelay.wrdata import MeasureError
 
@@ -213,6 +213,45 @@ def test_search_bench(bench, tmp_path, capsys):
                  "let vout = (v(outp)-v(outn))/(v(inp)-v(inn))", "wrdata trim_code17.txt vout"):
         assert line in deck.splitlines()
     assert "set num_threads=1" in (run / ".spiceinit").read_text()
+
+
+def test_crossing_bench(bench, capsys):
+    # 30 - 0.3*17 = 24.9 ns at every point of the band, and no table read
+    _, run = bench
+    trim.main(["search", "--crossing", "--table", str(run / "none.spice")])
+    found = figures(capsys.readouterr().out)
+    assert found["code"] == [17]
+    assert len(found["gd_ns"]) == 21
+    assert found["gd_ns"] == pytest.approx([24.9] * 21, abs=0.01)
+
+
+def test_crossing_bench_at_another_corner(bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    trim.main(["search", "--crossing"])
+    assert figures(capsys.readouterr().out)["code"] == [17]
+    with pytest.raises(MeasureError, match="unknown corner"):
+        trim.main(["search"])
+
+
+def test_crossing_bench_reads_the_found_code(bench, monkeypatch, capsys):
+    _, run = bench
+    simulate = trim.simulator
+
+    # a garbled sweep of the found code alone must fail
+    def damaged(folder, corner, header, netlist):
+        evaluate = simulate(folder, corner, header, netlist)
+
+        def wrapped(code):
+            delay = evaluate(code)
+            if code == 17:
+                (folder / trim.result(17)).write_text("garbled\n")
+            return delay
+        return wrapped
+
+    monkeypatch.setattr(trim, "simulator", damaged)
+    with pytest.raises(MeasureError):
+        trim.main(["search", "--crossing"])
+    assert capsys.readouterr().out == ""
 
 
 def test_table_bench(bench, tmp_path, capsys):
