@@ -7,7 +7,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kohdelay.toml
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists model fit sections trim blocks noise-breakdown bias-mismatch crossings kick-nodes check test signoff clean
+# OpenBLAS picks its kernels by the host's CPU, and the last bits that this moves reorder
+# near-equal combinations in the synthesis's fed sizing (its tests fail with the AVX-512
+# kernels). One kernel gives every host the same sizing.
+export OPENBLAS_CORETYPE := Haswell
+
+.PHONY: all netlists model fit sections trim trim-reach blocks noise-breakdown bias-mismatch crossings kick-nodes check test signoff clean
 
 all: netlists model
 
@@ -43,6 +48,15 @@ trim: netlists
 		[ -n "$$code" ] || { echo "trim search failed at $$corner"; exit 1; }; \
 		codes="$$codes $$corner=$$code"; \
 	done; $(PYTHON) -m kohdelay.trim write $$codes
+
+# the trim search at both ends of the supply and of the temperature, on tt and on the
+# transistors and passives of ss_cold and ff_hot, six at a time, outside CI
+trim-reach: netlists
+	@rm -rf build/trim_reach
+	signoff sim $(CONFIG) trim_reach --corner tt,ss_cold,ff_hot \
+		--at temp=-40,85 --at vdd=1.62,1.98 -j 6 --out build/trim_reach \
+		> build/trim_reach.log 2>&1; status=$$?; \
+	grep '^trim_reach ' build/trim_reach.log || { cat build/trim_reach.log; exit 1; }; exit $$status
 
 # block benches, each at every corner, logs in build/blocks
 # On --schematic, kd_allpass1 is its LVS netlist, which has no estimated wire loads.

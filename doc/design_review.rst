@@ -291,3 +291,9 @@ compared, but it is not used. The drawn section waits for a new drawing script.
        The kick and cmfb benches run their two codes side by side, and pytest
        runs beside the sign-off runs.
      - The time that ``bash .ci/run`` prints for ``make check``.
+   * - D15
+     - ff_hot's transistors and passives at -40 C: the trim search ended at
+       code 0, with 22.19 ns.
+     - serious
+     - Slice 0 from 30 to 24 weights.
+     - Rows trim_reach_fast_cold and trim_reach_slow_hot; ``make trim-reach``.

@@ -61,10 +61,10 @@ CODES = range(32)
 # in-situ gm scale of IN_SITU, because kd_bias already holds the tail current.
 BIASES = ("fixed_tail", "kd_bias")
 
-# The sections are sized for tt at this code. With the constant-gm reference ss_cold runs
-# 13 % short of gm, and above code 20 its unit loads leave saturation, so the delay stops
-# falling there; sizing tt at code 8 keeps ss_cold near code 13 and ff_hot near code 3.
-SIZING_CODE = 8
+# The sections are sized for tt at this code. The units carry 24 + code weights, and tt
+# sits near the middle of the range so that the search still lands within it where fast
+# transistors with low passives meet -40 C and slow ones with high passives meet 85 C.
+SIZING_CODE = 14
 
 # earlier hand fit, used as the start
 HAND_FIT = ((69.7e6, 1.22), (47.2e6, 0.52), (56.1e6, 0.685))

@@ -222,22 +222,22 @@ def test_input_follower_pole_follows_its_load():
 
 
 def test_unit_file_code_table():
-    # the third-cut unit carries its own bench ota rows, 140.6 uS at 14 and 95.9 uS at 0
+    # the third-cut unit carries its own bench ota rows, 121.4 uS at 14 and 76.7 uS at 0
     unit = synth.load_unit("tt")
     assert unit.code_table is not None
     low = synth.at_code(unit, 0)
-    assert low.gm == pytest.approx(unit.gm * 95.9 / 140.6)
+    assert low.gm == pytest.approx(unit.gm * 76.7 / 121.4)
     assert low.gout / low.gm * 100 == pytest.approx(unit.gout / unit.gm * 100
-                                                    + (-2.27 + 1.43) / 2)
+                                                    + (-2.6 + 1.81) / 2)
 
 
 def test_unit_file_code_table_must_hold_its_code(tmp_path):
     path = tmp_path / "unit.toml"
     text = synth.UNIT_FILE.read_text()
-    path.write_text(text.replace("14 = [140.6", "15 = [140.6", 1))
+    path.write_text(text.replace("14 = [121.4", "15 = [121.4", 1))
     with pytest.raises(MeasureError, match="code 14"):
         synth.load_unit("tt", path)
-    path.write_text(text.replace("0 = [95.9, 78.9", "0 = [95.9, 78.9, 1", 1))
+    path.write_text(text.replace("0 = [76.7, 63.1", "0 = [76.7, 63.1, 1", 1))
     with pytest.raises(MeasureError, match="six figures"):
         synth.load_unit("tt", path)
 
@@ -524,7 +524,8 @@ def test_garbled_fed_netlist_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def fed_sizing():
-    unit = synth.at_code(synth.load_unit("tt", ESTIMATE), synth.SIZING_CODE)
+    # the estimate at code 8 of the second cut's code table, a fixed input with a fed sizing
+    unit = synth.at_code(synth.load_unit("tt", ESTIMATE), 8)
     return synth.fed_size(unit, synth.fit(), ESTIMATE)
 
 

@@ -65,8 +65,8 @@ T {0.5 pF} 1560 -340 0 0 0.25 0.25 {}
 T {vbl: one side of a unit at quarter scale, slice by slice on the same tail lines} -40 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MRT0a
 L=2
-W=14
-nf=7
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,30 +81,11 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l16 sig_type=std_logic lab=rtail0}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=tl0}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l19 sig_type=std_logic lab=vdd}
-T {7 of the 30 fingers of 2 um in a unit's slice 0} 60 160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MRT0b
-L=2
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l20 sig_type=std_logic lab=rtail0}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l22 sig_type=std_logic lab=tl0}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {a 0.5 um finger carries half a 2 um one: 7.5 in all} 360 160 0 0 0.25 0.25 {}
+T {6 of the 24 fingers of 2 um in a unit's slice 0} 60 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MRI0
 L=0.5
-W=3.36
-nf=8
+W=2.52
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -372,8 +353,8 @@ T {in series} 960 810 0 0 0.25 0.25 {}
 T {vcmfb: a copy of the replica, fed by the error amplifier and trimmed by the integrator} -40 1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MBT0a
 L=2
-W=14
-nf=7
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -389,25 +370,6 @@ C {devices/lab_pin.sym} 20 1170 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l86 sig_type=std_logic lab=tl0}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l87 sig_type=std_logic lab=vdd}
 T {copy of MRT0a} 60 1160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=MBT0b
-L=2
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1230 0 1 {name=l88 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 320 1170 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l90 sig_type=std_logic lab=tl0}
-C {devices/lab_pin.sym} 320 1200 0 1 {name=l91 sig_type=std_logic lab=vdd}
-T {copy of MRT0b} 360 1160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MBT1a
 L=4
 W=0.5
@@ -564,7 +526,7 @@ C {devices/lab_pin.sym} 880 1650 0 0 {name=l127 sig_type=std_logic lab=vss}
 T {copy of RRD3} 960 1610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MBS0
 L=10
-W=15.0
+W=12.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -695,10 +657,10 @@ C {devices/lab_pin.sym} 20 2330 0 1 {name=l152 sig_type=std_logic lab=etail}
 C {devices/lab_pin.sym} 20 2270 0 1 {name=l153 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 2300 0 0 {name=l154 sig_type=std_logic lab=tl0}
 C {devices/lab_pin.sym} 20 2300 0 1 {name=l155 sig_type=std_logic lab=vdd}
-T {W=0.6 L=10 a weight on the tail lines, so the gain follows the code} 60 2260 0 0 0.25 0.25 {}
+T {W=0.75 L=10 a weight on the tail lines, so the gain follows the code} 60 2260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2300 0 0 {name=MET1
 L=10
-W=0.6
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -717,7 +679,7 @@ C {devices/lab_pin.sym} 320 2300 0 1 {name=l159 sig_type=std_logic lab=vdd}
 T {weight 1} 360 2260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2300 0 0 {name=MET2
 L=10
-W=1.2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -736,7 +698,7 @@ C {devices/lab_pin.sym} 620 2300 0 1 {name=l163 sig_type=std_logic lab=vdd}
 T {weight 2} 660 2260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2300 0 0 {name=MET3
 L=10
-W=2.4
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -755,7 +717,7 @@ C {devices/lab_pin.sym} 920 2300 0 1 {name=l167 sig_type=std_logic lab=vdd}
 T {weight 4} 960 2260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2300 0 0 {name=MET4
 L=10
-W=4.8
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -774,7 +736,7 @@ C {devices/lab_pin.sym} 1220 2300 0 1 {name=l171 sig_type=std_logic lab=vdd}
 T {weight 8} 1260 2260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2300 0 0 {name=MET5
 L=10
-W=9.6
+W=12.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

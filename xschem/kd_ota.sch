@@ -20,11 +20,11 @@ C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=tl5}
 C {devices/iopin.sym} -400 480 0 0 {name=p13 lab=vdd}
 C {devices/iopin.sym} -400 520 0 0 {name=p14 lab=vss}
 T {kd_ota unit transconductor} -420 -80 0 0 0.4 0.4 {}
-T {slice 0, weight 30, on tl0} -40 -460 0 0 0.3 0.3 {}
+T {slice 0, weight 24, on tl0} -40 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MTP0
 L=2
-W=60
-nf=30
+W=48
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {tail W=2 L=2 a weight, copies the tail units of kd_bias} 60 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -300 0 0 {name=MTN0
 L=2
-W=60
-nf=30
+W=48
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,8 +61,8 @@ C {devices/lab_pin.sym} 140 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {twin of MTP0} 180 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MINP0
 L=0.5
-W=12.6
-nf=30
+W=10.08
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,8 +80,8 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {lvt W=0.42 L=0.5 a weight, short and dense for low capacitance, n-well on vdd} 60 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 0 0 0 {name=MINN0
 L=0.5
-W=12.6
-nf=30
+W=10.08
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -102,7 +102,7 @@ W=0.35
 L=95
 model=res_high_po
 spiceprefix=X
-mult=30}
+mult=24}
 C {devices/lab_pin.sym} 60 270 0 1 {name=l17 sig_type=std_logic lab=tailp0}
 C {devices/lab_pin.sym} 60 330 0 1 {name=l18 sig_type=std_logic lab=tailn0}
 C {devices/lab_pin.sym} 40 300 0 0 {name=l19 sig_type=std_logic lab=vss}
@@ -543,7 +543,7 @@ C {devices/lab_pin.sym} 1560 330 0 1 {name=l113 sig_type=std_logic lab=tailn5}
 C {devices/lab_pin.sym} 1540 300 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {one strip a weight} 1620 260 0 0 0.25 0.25 {}
 T {Each slice is one input device a side with one finger a weight, one tail a side and one degeneration resistor of one strip a weight.} -40 400 0 0 0.3 0.3 {}
-T {Every slice therefore runs at the same density, and Gm follows 30 + code with fixed overdrive, degeneration and linearity.} -40 440 0 0 0.3 0.3 {}
+T {Every slice therefore runs at the same density, and Gm follows 24 + code with fixed overdrive, degeneration and linearity.} -40 440 0 0 0.3 0.3 {}
 T {The inputs share one n-well on vdd. The body effect raises their Vsg most at ff_hot, where it keeps them out of triode.} -40 480 0 0 0.3 0.3 {}
 T {MXP and MXN cancel the inputs' drain conductance (6 to 12 % of Gm a side). Their tail copies a load finger, so it follows the code.} -40 520 0 0 0.3 0.3 {}
 T {There is no cascode. The inputs' gates and drains both sit at vcm_core, and no pin gives a gate bias that tracks it.} -40 560 0 0 0.3 0.3 {}
@@ -565,7 +565,7 @@ C {devices/lab_pin.sym} 1220 1420 0 1 {name=l115 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1180 1450 0 0 {name=l116 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 1220 1480 0 1 {name=l117 sig_type=std_logic lab=degp}
 C {devices/lab_pin.sym} 1220 1450 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {one load finger a side, its current follows 30 + code} 1260 1410 0 0 0.25 0.25 {}
+T {one load finger a side, its current follows 24 + code} 1260 1410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1450 0 0 {name=MXSN
 L=1
 W=0.42

@@ -14,7 +14,7 @@ A long delay built from lowpass Padé cells needs many cells, because their flat
 
 | Block | View | Contents |
 |---|---|---|
-| kd_ota | xschem | unit transconductor: split-tail lvt PMOS pairs (L=0.5, n-well on vdd) in six current slices (weights 30, 1, 2, 4, 8, 16), one 96 kohm poly strip a weight, degenerated NMOS loads on 3.5 kohm split between vbl and vcmfb, and a cross-coupled pair whose tail follows a load finger, against output conductance |
+| kd_ota | xschem | unit transconductor: split-tail lvt PMOS pairs (L=0.5, n-well on vdd) in six current slices (weights 24, 1, 2, 4, 8, 16), one 96 kohm poly strip a weight, degenerated NMOS loads on 3.5 kohm split between vbl and vcmfb, and a cross-coupled pair whose tail follows a load finger, against output conductance |
 | kd_cmfb | xschem | resistive common-mode sense, a quarter-scale replica of a unit side that makes vbl, an error amplifier folded into a diode at vcmfb, and a slow integrator |
 | kd_bias | xschem | V/R tail reference (an amplifier holds vcm across the units' own poly strips), constant-gm core with start-up, trim switches, a Vgs/R loop for the follower biases, and vcm_core |
 | kd_sf_in, kd_sf_out | xschem | NMOS input and PMOS output source followers, body on source |
@@ -74,7 +74,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 
 | Fault | Slip | Row it fails |
 |---|---|---|
-| stale_trim_code | the typical code of the trim table one step high (9 for 8) | trim_table (bench trim_table), -1 at tt |
+| stale_trim_code | the typical code of the trim table one step high (15 for 14) | trim_table (bench trim_table), -1 at tt |
 | mim_decimal_slip | w=119.3 for w=11.93 on the odd MIM device of section 2's node a | model_group_delay (bench model_delay), 35.2 to 75.1 ns at tt |
 | model_without_unit_capacitance | the model leaves out the units' input and output capacitance | model_group_delay (bench model_delay), 16.7 to 17.1 ns at tt |
 | cmfb_integrator_cap_on_vcmfb | kd_cmfb's integrator capacitor labelled onto vcmfb | cmfb_loop_margin, -11.4 deg at tt |
@@ -96,7 +96,7 @@ This is the test command, which CI runs:
 
 `make check` compiles the Verilog-A model and runs the pytest suite and `signoff run` on each configuration in signoff/ side by side, and prints each one's output whole when it ends. The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, OpenVAF, xschem, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. The last line of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
 
-Other targets: `make fit` (synthesis and sizing), `make trim` (trim search at every corner, writes trim/codes.spice), `make blocks` (block benches), `make layout` and `make extract` (the second cut's drawing of kd_allpass1 and its extraction, which cannot draw the third-cut unit), `make noise-breakdown` (input-referred noise by block and section node at tt and ff_hot), `make kick-nodes` (a common-mode kick into one node at a time), `make bias-mismatch` (100 ss_cold samples with mismatch in kd_bias alone), `make plots` (the datasheet plots), `make model-spectra` and `make model-array` (the model studies) and `make crossings` (block benches where the ranges cross, recorded in doc/crossings.md).
+Other targets: `make fit` (synthesis and sizing), `make trim` (trim search at every corner, writes trim/codes.spice), `make trim-reach` (the trim search at both ends of supply and temperature), `make blocks` (block benches), `make layout` and `make extract` (the second cut's drawing of kd_allpass1 and its extraction, which cannot draw the third-cut unit), `make noise-breakdown` (input-referred noise by block and section node at tt and ff_hot), `make kick-nodes` (a common-mode kick into one node at a time), `make bias-mismatch` (100 ss_cold samples with mismatch in kd_bias alone), `make plots` (the datasheet plots), `make model-spectra` and `make model-array` (the model studies) and `make crossings` (block benches where the ranges cross, recorded in doc/crossings.md).
 
 ## Documents
 

@@ -335,3 +335,15 @@ The unit file now also carries its own bench ota rows against the code, and the 
 **Burst and group delay agree on the third cut.** The tone burst reads 25.07, 25.03 and 25.58 ns at tt, ss_cold and ff_hot (bench function), against a group delay of 24.88 to 24.98 ns at ss_cold and a phase-delay error of -0.28 to 0.10 % there (bench ac). The 1 ns gap of the second cut at ss_cold came with its 3 % phase-delay error, and it is gone with it. At ff_hot the burst sits 0.3 ns above the group delay, where the phase-delay error is 0.57 to 1.27 %.
 
 **A wider search finds quieter sizings.** `make sections` screens up to 24 units a section and keeps the best chain of each budget. Screening up to 30 units a section and keeping three chains a budget (a run of the same functions outside the make target) finds a 60-unit sizing that keeps both rules at 49.1 and 65.2 nV/rtHz at tt and ff_hot in the model, with -2.81 to -2.01 dB at ff_hot, at 12.76 mW. It puts 3, 2 and 3 units on section 1's summing node. At 70 units the model reaches 37.0 and 49.3 nV/rtHz at 14.55 mW, with section 3's node a at 1.76 times the output. Neither was put on transistors here. Both trade power for noise, and neither reaches 40 nV/rtHz at ff_hot within 10 mW.
+
+## Trim range
+
+**The range did not reach fast and cold.** With the units on 30 + code weights and the table at codes 8, 11 and 3, the trim search at ff_hot's transistors and passives at -40 C ended at code 0, with a band-mean group delay of 22.19 ns at 1.98 V and 23.30 ns at 1.62 V (bench trim_reach, schematic chain). At a fixed code the chain's delay rises with temperature and falls with supply, and the signed-off corners pair fast transistors only with 85 C, so no row saw it. The same search needed code 22 with ss_cold's transistors and passives at 85 C and 1.62 V, so the top of the range was in use too. Fast and cold wanted about 26.5 weights, below the 30 of code 0.
+
+**Fix: a smaller slice 0.** Slice 0 of kd_ota now holds 24 weights (24 tail and input fingers a side and 24 strips), so code 0 to 31 spans 24 to 55 weights, 0.63 to 1.45 times the 38 that tt needs. kd_cmfb's quarter-scale replica of slice 0 drops to 6 fingers (the half finger MRT0b that made 7.5 is gone), and its copies on vcmfb and its surplus and error-amplifier tails on tl0 follow. Typical moves from code 8 to code 14 at the same 38 weights and the same current: bench ota at tt gives 121.4 uS and 99.8 uA at code 14, as it gave at code 8 before. Slice 0's six fewer fingers take 1.9 fF off each input and 0.7 fF off each output at code 14, so the chain runs about 1 % faster than before at the same weights. The search now lands between code 2 (ff_hot's transistors and passives, -40 C, 1.98 V) and code 28 (ss_cold's, 85 C, 1.62 V) at every crossing of 1.62 and 1.98 V with -40 and 85 C, for tt and for ss_cold's and ff_hot's transistors and passives (`make trim-reach`, schematic chain; the table is in Corner crossings, section Trim at the ends of supply and temperature). The trim table is now 14, 16 and 9 at tt, ss_cold and ff_hot (`make trim`).
+
+**Code 0 slowed section 3's node a.** With 24 weights at code 0, the kick left 0.99 mV at ss_cold and 0.79 mV at tt on section 3's node a (bench kick, limit 1 mV), where the worst node had read 0.45 and 0.31 mV with 30 weights. That node has one writer unit, and at code 0 its CM loop crosses over at 0.86 MHz at ss_cold (bench cmfb), so 0.5 us after the kick its exponential tail still reads most of a millivolt. kd_cmfb's error amplifier tails went from W=0.6 to W=0.75 a weight, so at code 0 the amplifier runs the current that it ran at code 0 before. The kick then leaves 0.50 mV at ss_cold and 0.39 mV at tt, and the worst CMFB margin at ff_hot falls from 84.5 to 79.4 deg (benches kick and cmfb, codes 0 and 31).
+
+**The sections were not sized again.** The unit file now holds the new kd_ota's bench ota rows, and the synthesis sizes at code 14. On that file `make sections` ranks another 55-unit set first (node 1a at 0.671 of MIM, 60.6 nV/rtHz at tt in the model, where the earlier file gave the committed set 58.3), which was not put on transistors. The committed sections were sized on the unit's earlier file at the same 121.4 uS (then code 8), and with the present file their nodes a and b hold 0.715 to 0.887 of their capacitance in MIM.
+
+**The fed sizing moved with the host's BLAS.** Three tests of the synthesis's fed sizing on the estimated unit failed on a host with AVX-512 and passed with OpenBLAS held to its Haswell kernels, on the same commit. The fit differs in the twelfth digit between the two, and the fed sizing then finds no combination on one and a sizing on the other. We did not trace which comparison flips. The Makefile now exports OPENBLAS_CORETYPE=Haswell, so every host runs the same kernels.
