@@ -37,30 +37,34 @@ The IP has no clocked logic. The trim is static on pins, so there is no logic be
 
 ## Results
 
-Every row runs on the chain with every block from its schematic (junction areas and estimated wire loads), at the codes of the committed trim table, which were searched on that netlist (8 at tt, 11 at ss_cold, 3 at ff_hot). The chain is the third-cut unit with kd_bias's V/R tail reference and the summing-node sections sized under the MIM rule. The figures are from one run of each bench at each corner with `signoff sim signoff/kohdelay.toml BENCH --corner CORNER` on the committed netlists. The two model rows compare the Verilog-A chain with the same transistor chain, so their source is the model. Rows not met stand in signoff/pending with their figures. doc/datasheet.md has the plots, which are from the second cut and were not made again.
+Every row runs on the chain with every block from its schematic (junction areas and estimated wire loads), at the codes of the committed trim table, which were searched on that netlist (14 at tt, 16 at ss_cold, 9 at ff_hot). The chain is the third-cut unit on 24 + code weights with kd_bias's V/R tail reference and the summing-node sections sized under the MIM rule. The figures are from `signoff run signoff/kohdelay.toml` in one `bash .ci/run` on a fresh clone, which runs each bench once at each corner on the committed netlists. The two model rows compare the Verilog-A chain with the same transistor chain, so their source is the model. Rows not met stand in signoff/pending with their figures. doc/datasheet.md has the plots, which are from the second cut and were not made again.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Tone-burst delay at 25 MHz | 23.75 to 26.25 ns | 25.07 ns | 25.03 ns | 25.58 ns | function |
-| Group delay, 20 to 30 MHz | 23.75 to 26.25 ns | 24.90 to 24.98 ns | 24.88 to 24.98 ns | 25.17 to 25.32 ns | ac |
-| Phase delay against group delay | within 5 % | -0.04 to 0.34 % | -0.28 to 0.10 % | 0.57 to 1.27 % | ac |
-| Insertion gain (not met at ff_hot) | 0 +-1.5 dB | -1.42 to -0.64 dB | -0.41 to 0.36 dB | -3.29 to -2.69 dB | ac |
-| Gain ripple | at most 1 dB | 0.78 dB | 0.77 dB | 0.60 dB | ac |
-| HD3 at 20 MHz, 200 mVppd | at most -35 dBc | -47.9 dBc | -47.2 dBc | -46.2 dBc | hd3 |
-| Input noise at 25 MHz (not met) | at most 40 nV/rtHz | 57.9 | 44.7 | 78.2 | noise |
-| Power (not met) | at most 10 mW | 11.74 mW | | | power |
-| CMFB phase margin, 9 loops, codes 0 and 31 | at least 55 deg | 88.2 deg worst | 90.1 deg worst | 84.5 deg worst | cmfb |
-| Late CM ripple after a kick, 9 nodes, codes 0 and 31, 200 mVppd tone | at most 1 mV | 0.31 mV worst | 0.45 mV worst | 0.15 mV worst | kick |
+| Tone-burst delay at 25 MHz | 23.75 to 26.25 ns | 24.85 ns | 25.36 ns | 25.34 ns | function |
+| Group delay, 20 to 30 MHz | 23.75 to 26.25 ns | 24.65 to 24.73 ns | 25.19 to 25.36 ns | 24.94 to 25.08 ns | ac |
+| Phase delay against group delay | within 5 % | 0.06 to 0.46 % | -0.45 to 0.21 % | 0.61 to 1.24 % | ac |
+| Insertion gain (not met at ff_hot) | 0 +-1.5 dB | -1.42 to -0.60 dB | -0.35 to 0.36 dB | -3.18 to -2.53 dB | ac |
+| Gain ripple | at most 1 dB | 0.82 dB | 0.71 dB | 0.65 dB | ac |
+| HD3 at 20 MHz, 200 mVppd | at most -35 dBc | -48.0 dBc | -46.4 dBc | -46.4 dBc | hd3 |
+| Input noise at 25 MHz (not met) | at most 40 nV/rtHz | 57.8 | 45.4 | 77.6 | noise |
+| Power (not met) | at most 10 mW | 11.76 mW | | | power |
+| CMFB phase margin, 9 loops, codes 0 and 31 | at least 55 deg | 82.6 deg worst | 89.1 deg worst | 79.4 deg worst | cmfb |
+| Late CM ripple after a kick, 9 nodes, codes 0 and 31, 200 mVppd tone | at most 1 mV | 0.39 mV worst | 0.50 mV worst | 0.19 mV worst | kick |
 | Follower-bias loop margin | at least 55 deg | 73.6 deg | 74.5 deg | 72.5 deg | biasloop |
 | Reference after a 100 us supply ramp | at least 5 uA | 20.4 uA | 19.1 uA | 22.3 uA | startup |
-| Trim code | 1 to 30 | 8 | 11 | 3 | trim |
+| Trim code | 1 to 30 | 14 | 16 | 9 | trim |
 | Trim table against the codes beside it | 0 | 0 | 0 | 0 | trim_table |
-| Model against transistors, group delay at 25 MHz | within 3 % | 0.023 % | 0.047 % | 0.015 % | model |
-| Model group delay, 20 to 30 MHz (project row) | 23.75 to 26.25 ns | 24.91 to 24.99 ns | 24.89 to 24.99 ns | 25.18 to 25.33 ns | model_delay |
+| Trim code at the ends of temperature and supply (project rows) | 1 to 30 | | 28 at 85 C and 1.62 V | 4 and 2 at -40 C, 1.62 and 1.98 V | trim_reach |
+| Group delay at that code, 20 to 30 MHz (project rows) | 23.75 to 26.25 ns | | 24.92 to 25.01 ns | 24.51 to 25.24 ns | trim_reach |
+| Model against transistors, group delay at 25 MHz | within 3 % | 0.027 % | 0.038 % | 0.022 % | model |
+| Model group delay, 20 to 30 MHz (project row) | 23.75 to 26.25 ns | 24.66 to 24.74 ns | 25.20 to 25.37 ns | 24.95 to 25.08 ns | model_delay |
 
-The CMFB loop of one kd_cmfb on its own unit loads (bench cmfb_loop, project row cmfb_loop_margin) has at least 90.9, 103.1 and 88.4 deg at tt, ss_cold and ff_hot on codes 0, 14 and 31. With mismatch, 100 fixed-seed samples at ss_cold with code 11 all kept the group delay within the window, with band-mean delays from 24.72 to 25.09 ns and a sigma of 0.076 ns (bench mismatch; limits 95 % and 0.25 ns). The stretch rows are printed and gate nothing: HD3 meets -45 dBc at every corner, while the group delay from 20 to 40 MHz reaches 33.9 ns at tt, because the sections are fitted over 20 to 30 MHz only.
+The trim_reach rows run the trim search with the transistors and passives of a corner at another temperature and supply, where the range must reach furthest: ff_hot's at -40 C and ss_cold's at 85 C and 1.62 V. `make trim-reach` runs the same search at every crossing of 1.62 and 1.98 V with -40 and 85 C, and the design's corner crossings record it.
 
-Every node a and b of the sections holds at least 0.71 of its capacitance in MIM (`make fit`). kd_allpass1 is not drawn for the third cut yet. Its schematic delays 3.23 to 3.30 ns at 25 MHz (bench section_delay of signoff/kd_allpass1.toml, on the schematic).
+The CMFB loop of one kd_cmfb on its own unit loads (bench cmfb_loop, project row cmfb_loop_margin) has at least 86.3, 98.2 and 84.0 deg at tt, ss_cold and ff_hot on codes 0, 14 and 31. With mismatch, 100 fixed-seed samples at ss_cold with code 16 all kept the group delay within the window, with band-mean delays from 25.07 to 25.39 ns and a sigma of 0.072 ns (bench mismatch; limits 95 % and 0.25 ns). The stretch rows are printed and gate nothing: HD3 meets -45 dBc at every corner, while the group delay from 20 to 40 MHz reaches 37.8 ns at ss_cold, because the sections are fitted over 20 to 30 MHz only.
+
+Every node a and b of the sections holds at least 0.71 of its capacitance in MIM, by the synthesis's model of the committed section netlists with the present unit file. kd_allpass1 is not drawn for the third cut yet. Its schematic delays 3.15 to 3.28 ns at 25 MHz (bench section_delay of signoff/kd_allpass1.toml, on the schematic).
 
 ## Behavioural model
 
@@ -75,13 +79,13 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 | Fault | Slip | Row it fails |
 |---|---|---|
 | stale_trim_code | the typical code of the trim table one step high (15 for 14) | trim_table (bench trim_table), -1 at tt |
-| mim_decimal_slip | w=119.3 for w=11.93 on the odd MIM device of section 2's node a | model_group_delay (bench model_delay), 35.2 to 75.1 ns at tt |
+| mim_decimal_slip | w=119.3 for w=11.93 on the odd MIM device of section 2's node a | model_group_delay (bench model_delay), 34.8 to 74.3 ns at tt |
 | model_without_unit_capacitance | the model leaves out the units' input and output capacitance | model_group_delay (bench model_delay), 16.7 to 17.1 ns at tt |
-| cmfb_integrator_cap_on_vcmfb | kd_cmfb's integrator capacitor labelled onto vcmfb | cmfb_loop_margin, -11.4 deg at tt |
-| summing_ge_on_node_a | one of section 3's five Ge units reads node a instead of node b, so the section's zeros no longer mirror its poles | gain_ripple (bench ac), 1.54 dB at tt |
+| cmfb_integrator_cap_on_vcmfb | kd_cmfb's integrator capacitor labelled onto vcmfb | cmfb_loop_margin, -16.6 deg at tt |
+| summing_ge_on_node_a | one of section 3's five Ge units reads node a instead of node b, so the section's zeros no longer mirror its poles | gain_ripple (bench ac), 1.49 dB at tt |
 | layout_pair_pins | the second device of an odd-finger pair in the drawn kd_ota given the first one's pins | LVS (signoff/kd_allpass1.toml); open while the drawing script cannot draw the third-cut unit |
 
-The figures are from one run of the row's bench at tt on a copy with the patch applied. The CMFB fault was run on the first sizing of the third cut, with the same kd_cmfb; its bench holds one kd_cmfb on its own loads and no section.
+The figures are from the fault runs of the same `bash .ci/run`, each at tt on a copy with the patch applied. The CMFB fault's bench holds one kd_cmfb on its own loads and no section.
 
 ## Running it
 

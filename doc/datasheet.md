@@ -34,19 +34,19 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capa
 
 ## Trim
 
-Every unit carries a Gm proportional to 30 + code, so one code step moves every integrator by about 2 % near typical. The code is chosen once per die, for example from a delay measurement. The code at each corner was searched by bench trim on the chain with the third-cut unit and sections, on the schematic. The search takes the code whose band-mean group delay from 20 to 30 MHz lies closest to 25.0 ns, ties going to the lower code. The committed table, which every testbench reads, is:
+Every unit carries a Gm proportional to 24 + code, so codes 0 to 31 span 0.63 to 1.45 times the Gm of the typical code 14, and one code step moves every integrator by about 2.6 % near typical. The code is chosen once per die, for example from a delay measurement. The code at each corner was searched by bench trim on the chain with the third-cut unit and sections, on the schematic. The search takes the code whose band-mean group delay from 20 to 30 MHz lies closest to 25.0 ns, ties going to the lower code. The committed table, which every testbench reads, is:
 
 | Corner | Code | Group delay, 20 to 30 MHz |
 |---|---|---|
-| tt | 8 | 24.90 to 24.98 ns |
-| ss_cold | 11 | 24.88 to 24.98 ns |
-| ff_hot | 3 | 25.17 to 25.32 ns |
+| tt | 14 | 24.65 to 24.73 ns |
+| ss_cold | 16 | 25.19 to 25.36 ns |
+| ff_hot | 9 | 24.94 to 25.08 ns |
 
-The delays are from bench ac at those codes (schematic chain). ff_hot sits three codes above the end of the range, and the trim range at the crossings is listed under Known limits.
+The delays are from bench ac at those codes (schematic chain). The range also covers the ends of supply and temperature. On tt and on the transistors and passives of ss_cold and ff_hot, at 1.62 and 1.98 V and at -40 and 85 C, the search lands between code 2 (ff_hot's at -40 C and 1.98 V) and code 28 (ss_cold's at 85 C and 1.62 V), and the group delay at the found code stays within 24.51 to 25.36 ns (`make trim-reach`, schematic chain). The rows trim_reach_fast_cold and trim_reach_slow_hot hold those two ends in CI, and the design's corner crossings record every case.
 
 ## Performance
 
-The table and plots in this section are from the second cut (its unit and sections, the constant-gm kd_bias, section 1 extracted, codes 12, 17 and 7) and were not made again. README.md gives every row of the present chain (third-cut unit and sections on the schematic, codes 8, 11 and 3), from one run of each bench at each corner.
+The table and plots in this section are from the second cut (its unit and sections, the constant-gm kd_bias, section 1 extracted, codes 12, 17 and 7) and were not made again. README.md gives every row of the present chain (third-cut unit and sections on the schematic, codes 14, 16 and 9), from one run of each bench at each corner.
 
 Each figure names its source: extracted (section 1 from its drawn layout, the other blocks from their schematics), model (the Verilog-A chain) or schematic. The extracted and model figures come from `signoff run signoff/kohdelay.toml` in `bash .ci/run` on a fresh clone, at the codes of the trim table. A row marked not met stands in the pending list with its figure.
 
@@ -115,8 +115,8 @@ The drawing below is the second cut's kd_allpass1, drawn by layout/kd_allpass1.t
 | ss_cold | 4.67 ns | 2.66 ns |
 | ff_hot | 4.68 ns | 2.79 ns |
 
-For the second cut the section_delay row was not met. The section's nodes are set by unit capacitance, so the drawn wiring of about ten times the schematic's estimate slows it whatever its unit count. The third-cut section 1 delays 3.23, 3.24 and 3.30 ns on its schematic at codes 8, 11 and 3, and its row now reads 3.13 to 3.39 ns.
+For the second cut the section_delay row was not met. The section's nodes are set by unit capacitance, so the drawn wiring of about ten times the schematic's estimate slows it whatever its unit count. The third-cut section 1 delays 3.15, 3.28 and 3.21 ns on its schematic at tt, ss_cold and ff_hot (codes 14, 16 and 9), and its row reads 3.13 to 3.39 ns.
 
 ## Known limits
 
-Gain at ff_hot, noise and power miss their limits on the third cut (README.md has the figures). The gain spread comes from the unit's output conductance, which still moves by about 1.8 % of Gm from ss_cold to ff_hot, and the noise and power from the unit count that the MIM and swing rules leave. The sections are fitted over 20 to 30 MHz only, so the stretch band to 40 MHz is not held. At ss with low resistors and capacitors, 1.62 V and -40 C the trim search ends at code 0 with 22.75 ns (crossings, schematic), so the trim range does not cover that crossing. kd_allpass1 is not drawn for the third cut. Every such item stands in the pending list with its figure, and the design notes explain where each comes from.
+Gain at ff_hot, noise and power miss their limits on the third cut (README.md has the figures). The gain spread comes from the unit's output conductance, which still moves by about 1.9 % of Gm from ss_cold to ff_hot, and the noise and power from the unit count that the MIM and swing rules leave. The sections are fitted over 20 to 30 MHz only, so the stretch band to 40 MHz is not held. kd_allpass1 is not drawn for the third cut. Every such item stands in the pending list with its figure, and the design notes explain where each comes from.
