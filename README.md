@@ -31,9 +31,9 @@ kd_allpass1 is judged on its own by signoff/kd_allpass1.toml. Its present drawin
 | inp, inn | input, common mode at vcm, driven through 50 ohm per side |
 | outp, outn | output into 1 pF per side and 20 kohm differential |
 | vcm | input common-mode reference, 1.05 V, no DC current |
-| trim0..trim4 | static binary trim code, CMOS levels |
+| trim0..trim4 | binary trim code, CMOS levels, set by the host for the present temperature and supply |
 
-The IP has no clocked logic. The trim is static on pins, so there is no logic bench or digital flow.
+The IP has no clocked logic. The trim code on the pins is set by the host for the present temperature and supply, so there is no logic bench or digital flow.
 
 ## Results
 
@@ -46,7 +46,7 @@ Every row runs on the chain with every block from its schematic (junction areas 
 | Phase delay against group delay | within 5 % | 0.06 to 0.46 % | -0.45 to 0.21 % | 0.61 to 1.24 % | ac |
 | Insertion gain (not met at ff_hot) | 0 +-1.5 dB | -1.42 to -0.60 dB | -0.35 to 0.36 dB | -3.18 to -2.53 dB | ac |
 | Gain ripple | at most 1 dB | 0.82 dB | 0.71 dB | 0.65 dB | ac |
-| HD3 at 20 MHz, 200 mVppd | at most -35 dBc | -48.0 dBc | -46.4 dBc | -46.4 dBc | hd3 |
+| HD3 at 20 MHz, 200 mVppd (the bench's output swing in parentheses) | at most -35 dBc | -48.0 dBc (185 mVppd) | -46.4 dBc (184 mVppd) | -46.4 dBc (183 mVppd) | hd3 |
 | Input noise at 25 MHz (not met) | at most 40 nV/rtHz | 57.8 | 45.4 | 77.6 | noise |
 | Power (not met) | at most 10 mW | 11.76 mW | | | power |
 | CMFB phase margin, 9 loops, codes 0 and 31 | at least 55 deg | 82.6 deg worst | 89.1 deg worst | 79.4 deg worst | cmfb |
@@ -60,9 +60,11 @@ Every row runs on the chain with every block from its schematic (junction areas 
 | Model against transistors, group delay at 25 MHz | within 3 % | 0.027 % | 0.038 % | 0.022 % | model |
 | Model group delay, 20 to 30 MHz (project row) | 23.75 to 26.25 ns | 24.66 to 24.74 ns | 25.20 to 25.37 ns | 24.95 to 25.08 ns | model_delay |
 
+Bench hd3 sets its drive from the chain's small-signal gain at 20 MHz. The chain compresses at that level, so its output reaches only 183 to 185 mVppd (vout_vppd), which the bench's 10 % tolerance accepts, and the HD3 figures in the table belong to that swing. With the drive raised in a copy of the bench until the output read 200 mVppd, HD3 was -46.7, -45.2 and -44.8 dBc at tt, ss_cold and ff_hot (schematic chain), so the -35 dBc row holds with a wide margin at every corner.
+
 The trim_reach rows run the trim search with the transistors and passives of a corner at another temperature and supply, where the range must reach furthest: ff_hot's at -40 C and ss_cold's at 85 C and 1.62 V. `make trim-reach` runs the same search at every crossing of 1.62 and 1.98 V with -40 and 85 C, and the design's corner crossings record it.
 
-The CMFB loop of one kd_cmfb on its own unit loads (bench cmfb_loop, project row cmfb_loop_margin) has at least 86.3, 98.2 and 84.0 deg at tt, ss_cold and ff_hot on codes 0, 14 and 31. With mismatch, 100 fixed-seed samples at ss_cold with code 16 all kept the group delay within the window, with band-mean delays from 25.07 to 25.39 ns and a sigma of 0.072 ns (bench mismatch; limits 95 % and 0.25 ns). The stretch rows are printed and gate nothing: HD3 meets -45 dBc at every corner, while the group delay from 20 to 40 MHz reaches 37.8 ns at ss_cold, because the sections are fitted over 20 to 30 MHz only.
+The CMFB loop of one kd_cmfb on its own unit loads (bench cmfb_loop, project row cmfb_loop_margin) has at least 86.3, 98.2 and 84.0 deg at tt, ss_cold and ff_hot on codes 0, 14 and 31. With mismatch, 100 fixed-seed samples at ss_cold with code 16 all kept the group delay within the window, with band-mean delays from 25.07 to 25.39 ns and a sigma of 0.072 ns (bench mismatch; limits 95 % and 0.25 ns). The stretch rows are printed and gate nothing: at a full 200 mVppd the HD3 stretch row fails at ff_hot, while the group delay from 20 to 40 MHz reaches 37.8 ns at ss_cold, because the sections are fitted over 20 to 30 MHz only.
 
 Every node a and b of the sections holds at least 0.71 of its capacitance in MIM, by the synthesis's model of the committed section netlists with the present unit file. kd_allpass1 is not drawn for the third cut yet. Its schematic delays 3.15 to 3.28 ns at 25 MHz (bench section_delay of signoff/kd_allpass1.toml, on the schematic).
 

@@ -16,9 +16,9 @@ Kohdelay delays a differential baseband signal by 25 ns with flat group delay an
 | inp, inn | input | differential signal, common mode at vcm, driven through 50 ohm per side |
 | outp, outn | output | into the next stage, 1 pF per side and 20 kohm differential |
 | vcm | input | common-mode reference, 1.05 V, draws no DC current |
-| trim0..trim4 | input | static binary trim code, CMOS levels, trim0 is the LSB |
+| trim0..trim4 | input | binary trim code, CMOS levels, trim0 is the LSB, set by the host for the present temperature and supply |
 
-The IP has no clocked logic. The trim is static on its pins.
+The IP has no clocked logic. The trim code on its pins is set by the host for the present temperature and supply.
 
 ## Operating conditions
 
@@ -34,7 +34,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capa
 
 ## Trim
 
-Every unit carries a Gm proportional to 24 + code, so codes 0 to 31 span 0.63 to 1.45 times the Gm of the typical code 14, and one code step moves every integrator by about 2.6 % near typical. The code is chosen once per die, for example from a delay measurement. The code at each corner was searched by bench trim on the chain with the third-cut unit and sections, on the schematic. The search takes the code whose band-mean group delay from 20 to 30 MHz lies closest to 25.0 ns, ties going to the lower code. The committed table, which every testbench reads, is:
+Every unit carries a Gm proportional to 24 + code, so codes 0 to 31 span 0.63 to 1.45 times the Gm of the typical code 14, and one code step moves every integrator by about 2.6 % near typical. The code holds the delay only near the temperature and supply at which it was found. The host must find it again when either moves, for example from a delay measurement. A code held from -40 to 85 C does not keep the group delay within 25 ns +-5 %. On a tt die, for example, the search finds code 10 at -40 C and code 19 at 85 C, both at 1.62 V, against code 14 at 27 C and 1.8 V, and each step moves the delay by about 2.6 % (`make trim-reach`, schematic chain). The code at each corner was searched by bench trim on the chain with the third-cut unit and sections, on the schematic. The search takes the code whose band-mean group delay from 20 to 30 MHz lies closest to 25.0 ns, ties going to the lower code. The committed table, which every testbench reads, is:
 
 | Corner | Code | Group delay, 20 to 30 MHz |
 |---|---|---|
