@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/kohdelay.toml
 CORNERS := tt ss_cold ff_hot
 
-# OpenBLAS picks its kernels by the host's CPU, and the last bits that this moves reorder
-# near-equal combinations in the synthesis's fed sizing (its tests fail with the AVX-512
-# kernels). One kernel gives every host the same sizing.
+# OpenBLAS picks its kernels by the host's CPU, and the last bits that this moves change
+# what the synthesis's fed sizing finds (its tests fail with the AVX-512 kernels). One
+# kernel gives every host the same sizing.
 export OPENBLAS_CORETYPE := Haswell
 
 .PHONY: all netlists model fit sections trim trim-reach blocks noise-breakdown bias-mismatch crossings kick-nodes check test signoff clean

@@ -340,7 +340,7 @@ The unit file now also carries its own bench ota rows against the code, and the 
 
 **The range did not reach fast and cold.** With the units on 30 + code weights and the table at codes 8, 11 and 3, the trim search at ff_hot's transistors and passives at -40 C ended at code 0, with a band-mean group delay of 22.19 ns at 1.98 V and 23.30 ns at 1.62 V (bench trim_reach, schematic chain). At a fixed code the chain's delay rises with temperature and falls with supply, and the signed-off corners pair fast transistors only with 85 C, so no row saw it. The same search needed code 22 with ss_cold's transistors and passives at 85 C and 1.62 V, so the top of the range was in use too. Fast and cold wanted about 26.5 weights, below the 30 of code 0.
 
-**Fix: a smaller slice 0.** Slice 0 of kd_ota now holds 24 weights (24 tail and input fingers a side and 24 strips), so code 0 to 31 spans 24 to 55 weights, 0.63 to 1.45 times the 38 that tt needs. kd_cmfb's quarter-scale replica of slice 0 drops to 6 fingers (the half finger MRT0b that made 7.5 is gone), and its copies on vcmfb and its surplus and error-amplifier tails on tl0 follow. Typical moves from code 8 to code 14 at the same 38 weights and the same current: bench ota at tt gives 121.4 uS and 99.8 uA at code 14, as it gave at code 8 before. Slice 0's six fewer fingers take 1.9 fF off each input and 0.7 fF off each output at code 14, so the chain runs about 1 % faster than before at the same weights. The search now lands between code 2 (ff_hot's transistors and passives, -40 C, 1.98 V) and code 28 (ss_cold's, 85 C, 1.62 V) at every crossing of 1.62 and 1.98 V with -40 and 85 C, for tt and for ss_cold's and ff_hot's transistors and passives (`make trim-reach`, schematic chain; the table is in Corner crossings, section Trim at the ends of supply and temperature). The trim table is now 14, 16 and 9 at tt, ss_cold and ff_hot (`make trim`).
+**A smaller slice 0.** Slice 0 of kd_ota now holds 24 weights (24 tail and input fingers a side and 24 strips), so code 0 to 31 spans 24 to 55 weights, 0.63 to 1.45 times the 38 that tt needs. kd_cmfb's quarter-scale replica of slice 0 drops to 6 fingers (the half finger MRT0b that made 7.5 is gone), and its copies on vcmfb and its surplus and error-amplifier tails on tl0 follow. Typical moves from code 8 to code 14 at the same 38 weights and the same current: bench ota at tt gives 121.4 uS and 99.8 uA at code 14, as it gave at code 8 before. Slice 0's six fewer fingers take 1.9 fF off each input and 0.7 fF off each output at code 14, so the chain runs about 1 % faster than before at the same weights. The search now lands between code 2 (ff_hot's transistors and passives, -40 C, 1.98 V) and code 28 (ss_cold's, 85 C, 1.62 V) at every crossing of 1.62 and 1.98 V with -40 and 85 C, for tt and for ss_cold's and ff_hot's transistors and passives (`make trim-reach`, schematic chain; the table is in Corner crossings, section Trim at the ends of supply and temperature). The trim table is now 14, 16 and 9 at tt, ss_cold and ff_hot (`make trim`).
 
 **Code 0 slowed section 3's node a.** With 24 weights at code 0, the kick left 0.99 mV at ss_cold and 0.79 mV at tt on section 3's node a (bench kick, limit 1 mV), where the worst node had read 0.45 and 0.31 mV with 30 weights. That node has one writer unit, and at code 0 its CM loop crosses over at 0.86 MHz at ss_cold (bench cmfb), so 0.5 us after the kick its exponential tail still reads most of a millivolt. kd_cmfb's error amplifier tails went from W=0.6 to W=0.75 a weight, so at code 0 the amplifier runs the current that it ran at code 0 before. The kick then leaves 0.50 mV at ss_cold and 0.39 mV at tt, and the worst CMFB margin at ff_hot falls from 84.5 to 79.4 deg (benches kick and cmfb, codes 0 and 31).
 
