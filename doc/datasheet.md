@@ -119,4 +119,4 @@ For the second cut the section_delay row was not met. The section's nodes are se
 
 ## Known limits
 
-Gain at ff_hot, noise and power miss their limits on the third cut (README.md has the figures). The gain spread comes from the unit's output conductance, which still moves by about 1.9 % of Gm from ss_cold to ff_hot, and the noise and power from the unit count that the MIM and swing rules leave. The sections are fitted over 20 to 30 MHz only, so the stretch band to 40 MHz is not held. At a full 200 mVppd output the -45 dBc HD3 stretch row fails at ff_hot (README.md, Results). kd_allpass1 is not drawn for the third cut. Every such item stands in the pending list with its figure, and the design notes explain where each comes from.
+Gain at ff_hot, noise and power miss their limits on the third cut (README.md has the figures). The gain spread comes from the unit's output conductance, which still moves by about 1.9 % of Gm from ss_cold to ff_hot, and the noise and power from the unit count that the MIM and swing rules leave. The sections are fitted over 20 to 30 MHz only, so the stretch band to 40 MHz is not held. At a full 200 mVppd output the -45 dBc HD3 stretch row fails at ff_hot. kd_allpass1 is not drawn for the third cut. Every such item stands in the pending list with its figure, and the design notes explain where each comes from.
