@@ -75,8 +75,12 @@ def search(evaluate, low=LOWEST, high=HIGHEST, target=TARGET_NS):
     return best, dict(sorted(delays.items()))
 
 
+def stem(code):
+    return f"trim_code{code:02d}"
+
+
 def result(code):
-    return f"trim_code{code:02d}.txt"
+    return f"{stem(code)}.txt"
 
 
 def simulator(folder, corner, header, netlist):
@@ -84,12 +88,11 @@ def simulator(folder, corner, header, netlist):
     chain.write_text(runner.chain(runner.subcircuits(Path(netlist).read_text()), root=ROOT))
 
     def evaluate(code):
-        stem = f"trim_code{code:02d}"
         (folder / result(code)).unlink(missing_ok=True)
-        (folder / f"{stem}.sp").write_text(DECK.format(
+        (folder / f"{stem(code)}.sp").write_text(DECK.format(
             corner=corner, code=code, header=header, netlist=netlist, chain=chain,
             result=result(code)))
-        runner.ngspice(folder, stem, f"code {code}: ")
+        runner.ngspice(folder, stem(code), f"code {code}: ")
         delay = acdelay.band_mean_gd(folder / result(code))
         print(f"code {code:2d}: band-mean group delay {delay:.4f} ns", file=sys.stderr)
         return delay
